@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# Makefile   Hebline build, benches, tests and sign-off
+# ----------------------------------------------------------------------
+
+SHELL     := /bin/bash
+PYTHON    ?= /usr/bin/python3
+VENV      := build/venv
+BIN       := $(abspath $(VENV))/bin
+export PATH := $(BIN):$(PATH)
+
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake)
+
+.PHONY: all setup stage test unit signoff pending stimulus lock plots clean
+
+all: test
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------
+stage: setup
+	signoff sim signoff/hebline.toml stage --corner tt
+
+stimulus:
+	$(PYTHON) benches/stimulus.py
+
+# copies the locked limits into the project, where CI reads them
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+plots: setup
+	$(BIN)/python doc/plots.py
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+test: unit signoff pending
+
+unit: setup
+	$(BIN)/python -m pytest -q tests
+
+signoff: setup
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending (rows not met, parts not built)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+Hebline settle bench, largest residue steps of both signs
+* ----------------------------------------------------------------------
+* settle.sp   Whole stage, residue settling to 0.1% of full scale
+* ----------------------------------------------------------------------
+
+.include benches/stage_harness.inc
+.include benches/settle_stimulus.inc
+ven    en_src   0  {vdd}
+
+.option num_threads=1
+.save v(clk_src) v(xstage.amp) v(VRESP) v(VRESN)
+
+.control
+set num_threads=1
+tran 0.2n 910n
+let clk  = v(clk_src)
+let amp  = v(xstage.amp)
+let vres = v(VRESP) - v(VRESN)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat clk amp vres
+.endc
+.end

@@ -1,0 +1,48 @@
+Hebline stage bench, staircase transfer at 10 MS/s
+* ----------------------------------------------------------------------
+* stage.sp   Whole stage, staircase transfer and power
+* ----------------------------------------------------------------------
+
+.include benches/stage_harness.inc
+.include benches/stage_stimulus.inc
+ven    en_src   0  {vdd}
+
+.option num_threads=1
+.save v(VDD) v(refp_src) v(refn_src) v(clk_src) v(srcp) v(srcn) v(dith_src) v(VRESP) v(VRESN) v(VREFP) v(VREFN)
++ v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6)
++ i(vdd) i(vrefp) i(vrefn)
++ v(xstage.tail) v(xstage.cmg) v(xstage.rop) v(xstage.ron)
+
+.control
+set num_threads=1
+tran 2n 4210n
+
+* operating point of the loops, end of the record
+let replica_cm = (v(xstage.rop) + v(xstage.ron))/2
+meas tran tail_line_v  find v(xstage.tail) at=4190n
+meas tran replica_cm_v find replica_cm at=4190n
+meas tran cm_line_v    find v(xstage.cmg) at=4190n
+
+* supply and reference power over conversions 3 to 42
+let power = -(v(VDD)*i(vdd) + v(refp_src)*i(vrefp) + v(refn_src)*i(vrefn))
+meas tran power_avg avg power from=200n to=4200n
+let power_mw = 1e3*power_avg
+echo "power_mw = $&power_mw"
+
+let clk    = v(clk_src)
+let vin    = v(srcp) - v(srcn)
+let dither = v(dith_src)
+let vres   = v(VRESP) - v(VRESN)
+let vref   = v(VREFP) - v(VREFN)
+let therm1 = v(THERM1)
+let therm2 = v(THERM2)
+let therm3 = v(THERM3)
+let therm4 = v(THERM4)
+let therm5 = v(THERM5)
+let therm6 = v(THERM6)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat vref clk vin dither vres therm1 therm2 therm3 therm4 therm5 therm6
+rusage all
+.endc
+.end

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------
+# stage.py   Stage bench figures: gain, error, peak residue
+# ----------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from .conversions import COLUMNS, conversions
+from .transfer import error_lsb, reconstruct
+from .waves import MeasureError, read_table, report, run_dir
+
+WARM_UP = 2
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    table = read_table(run_dir() / "stage.dat", COLUMNS + ["vref"])
+    samples = conversions(table, vdd, skip=WARM_UP)
+    # the converter's full scale is the reference that reaches the stage's pins
+    vref = float(np.mean(table["vref"]))
+    result = reconstruct(samples["vin"], samples["therm"], samples["dither"], samples["residue"], vref)
+
+    print("# conversion  vin_mV  D  t  residue_mV  error_LSB")
+    for index in range(result["code"].size):
+        print(f"# {index:3d} {1e3 * samples['vin'][index]:9.2f} {result['code'][index]:3d} "
+              f"{result['sign'][index]:3d} {1e3 * result['residue'][index]:9.2f} "
+              f"{1024 * result['error'][index]:7.3f}")
+    report("conversions", float(result["code"].size))
+    report("vref_mv", 1e3 * vref)
+    report("gain", result["gain"])
+    report("offset_mv", 1e3 * result["offset"])
+    report("cubic", result["cubic"])
+    report("error_lsb", error_lsb(result))
+    report("peak_residue_mv", 1e3 * float(np.max(np.abs(result["residue"]))))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"stage: {error}", file=sys.stderr)
+        sys.exit(1)

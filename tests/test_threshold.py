@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------
+# test_threshold.py   Threshold extraction from the bisection record
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure.threshold import read_search, threshold_errors
+from measure.waves import MeasureError
+
+
+def bisection(true_mv, runs=10, window=45.0, inverted=False):
+    """The bench's search on ideal comparators with the given threshold errors."""
+    rows = []
+    low = np.full(len(true_mv), -window)
+    high = np.full(len(true_mv), window)
+    for run in range(runs):
+        x = low if run == 0 else high if run == 1 else (low + high) / 2
+        decision = (x > np.asarray(true_mv)).astype(int)
+        if inverted:
+            decision = 1 - decision
+        rows += [(k + 1, float(x[k]), int(decision[k])) for k in range(len(true_mv))]
+        if run >= 2:
+            high = np.where(decision == 1, x, high)
+            low = np.where(decision == 1, low, x)
+    return rows
+
+
+def write_search(path, rows):
+    lines = ["comparator input_mv decision"] + [f"{k} {x} {d}" for k, x, d in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_thresholds_are_found():
+    true = [-12.0, 3.1, 0.0, 7.5, -30.2, 20.0]
+    assert threshold_errors(bisection(true)) == pytest.approx(true, abs=0.2)
+
+
+def test_worst_is_largest_magnitude_either_order():
+    first = np.abs(threshold_errors(bisection([-25.0, 5.0, 1.0, 2.0, 3.0, 4.0]))).max()
+    second = np.abs(threshold_errors(bisection([4.0, 3.0, 2.0, 1.0, 5.0, -25.0]))).max()
+    assert first == pytest.approx(25.0, abs=0.2)
+    assert second == pytest.approx(25.0, abs=0.2)
+
+
+def test_threshold_outside_window_gets_the_edge():
+    errors = threshold_errors(bisection([60.0, -70.0, 0.0, 0.0, 0.0, 0.0]))
+    assert errors[0] == 45.0
+    assert errors[1] == -45.0
+
+
+def test_inverted_decisions_are_caught():
+    with pytest.raises(MeasureError, match="decided high"):
+        threshold_errors(bisection([10.0, 0.0, 0.0, 0.0, 0.0, 0.0], inverted=True))
+
+
+def test_record_round_trip_and_garbled(tmp_path):
+    rows = bisection([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    write_search(tmp_path / "search.txt", rows)
+    assert read_search(tmp_path / "search.txt") == rows
+    (tmp_path / "bad.txt").write_text("comparator input_mv decision\n7 1.0 1\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_search(tmp_path / "bad.txt")
+    (tmp_path / "half.txt").write_text("comparator input_mv decision\n1 1.0 0.5\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_search(tmp_path / "half.txt")
+
+
+def test_missing_record_and_header_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_search(tmp_path / "absent.txt")
+    (tmp_path / "nohead.txt").write_text("1 0.0 1\n")
+    with pytest.raises(MeasureError, match="header"):
+        read_search(tmp_path / "nohead.txt")
+
+
+def test_missing_comparator_fails():
+    rows = [row for row in bisection([0.0] * 6) if row[0] != 4]
+    with pytest.raises(MeasureError, match="comparator 4"):
+        threshold_errors(rows)
