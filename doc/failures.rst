@@ -90,7 +90,7 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - The top plates fall some 0.3 V in common mode between TRK falling and AMP rising,
        and the main tail's drain kicked the shared tail line through its Cgd.
      - The main tail gate is fed from the tail line through 20 kohm with 0.5 pF. Settling
-       at slow is 51 ns, still over the limit (pending).
+       at slow is 50.7 ns, still over the limit (pending).
    * - amp_core
      - A 100 kohm, 1 pF filter on the main CM source gates left settling at slow unchanged
        and slowed wake from 0.99 to 1.49 us at tt.

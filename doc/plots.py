@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 """Draws doc/plots/transfer_tt.png from the stage bench record of a run.
 
-usage: python doc/plots.py [RUN_FOLDER]   (default: the folder of `make stage`)
+usage: python doc/plots.py [RUN_FOLDER [VDD]]   (default: the folder of `make stage`, 1.8 V)
 """
 
 import sys
@@ -18,10 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.conversions import COLUMNS, conversions  # noqa: E402
-from measure.stage import WARM_UP  # noqa: E402
-from measure.transfer import reconstruct  # noqa: E402
-from measure.waves import MeasureError, read_table  # noqa: E402
+from measure.stage import analyse  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
 DEFAULT = ROOT / "build/signoff/hebline.sim.stage/spec/stage/tt"
 
@@ -29,9 +27,7 @@ DEFAULT = ROOT / "build/signoff/hebline.sim.stage/spec/stage/tt"
 def main(argv):
     folder = Path(argv[0]) if argv else DEFAULT
     try:
-        table = read_table(folder / "stage.dat", COLUMNS)
-        samples = conversions(table, vdd=float(table["clk"].max()), skip=WARM_UP)
-        result = reconstruct(samples["vin"], samples["therm"], samples["dither"], samples["residue"])
+        samples, result, _ = analyse(folder / "stage.dat", vdd=float(argv[1]) if len(argv) > 1 else 1.8)
     except MeasureError as error:
         sys.exit(f"plots.py: {error}")
 
@@ -49,7 +45,7 @@ def main(argv):
     bottom.set_xlabel("differential input (mV)")
     bottom.set_ylabel("error (LSB, 10 bit)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Stage transfer, schematic, tt (gain {result['gain']:.3f})", fontsize=10)
+    top.set_title(f"Stage transfer, schematic, tt, stage bench (gain {result['gain']:.3f})", fontsize=10)
     figure.tight_layout()
     out = ROOT / "doc/plots/transfer_tt.png"
     out.parent.mkdir(parents=True, exist_ok=True)

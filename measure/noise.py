@@ -2,9 +2,11 @@
 # noise.py   Integrated noise from .noise spectra
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
-from .waves import MeasureError
+from .waves import MeasureError, entry, read_table, report, run_dir
 
 
 def integrated_rms(frequency, density):
@@ -35,8 +37,6 @@ def input_referred(sampled_rms, amplifier_rms, amplifier_gain, beta):
 
 def read_scalars(path):
     """name value pairs, one or more to a line, as the noise deck writes them."""
-    from pathlib import Path
-
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -56,8 +56,6 @@ TOP_PLATE_LIMIT = 10e-3
 
 
 def main():
-    from .waves import read_table, report, run_dir
-
     folder = run_dir()
     scalars = read_scalars(folder / "noise_scalars.txt")
     for name in ("beta", "gain", "top_offset"):
@@ -78,10 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    import sys
-
-    try:
-        main()
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("noise", main)

@@ -2,13 +2,10 @@
 # settle.py   Settle bench figure: residue settling time
 # ----------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy as np
 
 from .settling import settling_time
-from .waves import MeasureError, crossings, read_table, report, run_dir
+from .waves import MeasureError, crossings, entry, read_table, report, run_dir, supply
 
 TOLERANCE = 1e-3
 LONG_LOW = 150e-9
@@ -39,9 +36,7 @@ def settle_times(table, vdd):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    vdd = supply()
     table = read_table(run_dir() / "settle.dat", ["clk", "amp", "vres"])
     found = settle_times(table, vdd)
     for final, seconds in found:
@@ -52,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("settle", main)

@@ -2,27 +2,28 @@
 # stage.py   Stage bench figures: gain, error, peak residue
 # ----------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy as np
 
 from .conversions import COLUMNS, conversions
 from .transfer import error_lsb, reconstruct
-from .waves import MeasureError, read_table, report, run_dir
+from .waves import entry, read_table, report, run_dir, supply
 
 WARM_UP = 2
 
 
-def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
-    table = read_table(run_dir() / "stage.dat", COLUMNS + ["vref"])
+def analyse(path, vdd):
+    """Conversions of a stage record and their fit, with the reference measured at the pins."""
+    table = read_table(path, COLUMNS + ["vref"])
     samples = conversions(table, vdd, skip=WARM_UP)
     # the converter's full scale is the reference that reaches the stage's pins
     vref = float(np.mean(table["vref"]))
     result = reconstruct(samples["vin"], samples["therm"], samples["dither"], samples["residue"], vref)
+    return samples, result, vref
+
+
+def main():
+    vdd = supply()
+    samples, result, vref = analyse(run_dir() / "stage.dat", vdd)
 
     print("# conversion  vin_mV  D  t  residue_mV  error_LSB")
     for index in range(result["code"].size):
@@ -39,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"stage: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("stage", main)

@@ -2,12 +2,11 @@
 # threshold.py   Comparator thresholds from the bisection record
 # ----------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, report, run_dir
+from .waves import MeasureError, entry, report, run_dir
 
 COMPARATORS = 6
 WINDOW_MV = 45.0
@@ -71,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("threshold", main)

@@ -2,15 +2,12 @@
 # wake.py   Wake bench figure: gain recovery after enable
 # ----------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy as np
 
 from .conversions import COLUMNS, conversions
 from .settling import gain_recovery
 from .transfer import VREF, amplifier_input, dither_sign, stage_code
-from .waves import MeasureError, crossings, read_table, report, run_dir
+from .waves import MeasureError, crossings, entry, read_table, report, run_dir, supply
 
 
 def conversion_gains(samples, vref=VREF):
@@ -25,9 +22,7 @@ def conversion_gains(samples, vref=VREF):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    vdd = supply()
     table = read_table(run_dir() / "wake.dat", COLUMNS + ["en", "vref"])
     enables = crossings(table["time"], table["en"], vdd / 2, +1)
     if enables.size != 1:
@@ -43,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("wake", main)

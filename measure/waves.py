@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -80,3 +81,20 @@ def report(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def supply():
+    """The corner's supply voltage, which signoff sets for every run."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number; run this through signoff") from None
+
+
+def entry(name, function):
+    """Runs a bench's measurement; a record that cannot be measured ends it with exit code 1."""
+    try:
+        function()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

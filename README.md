@@ -22,26 +22,35 @@ decks write.
 
 ## 2. Results
 
-The table below gives each row of the specification as measured on the schematic. Each figure
-names its bench and corner; all come from `signoff run signoff/hebline.toml` or from
-`signoff sim signoff/hebline.toml BENCH --corner CORNER` on this release.
+The table below gives each row of the specification as measured on the schematic. Every figure
+comes from the bench named in its row, at the corner of its column, in the run of
+`signoff run signoff/hebline.toml` that `.ci/run` made on this release (tt is typical at 1.8 V
+and 27 C, slow is ss at 1.7 V and -40 C, fast is ff at 1.9 V and 85 C; the noise row runs each
+corner at 85 C).
 
 | Row | Limit | tt | slow | fast | Bench | Status |
 |---|---|---|---|---|---|---|
 | gain (V/V) | 3.8 to 4.0 | 3.911 | 4.063 | 3.828 | stage | pending at slow |
 | function_tt, error (LSB) | 0.5 | 0.100 | | | stage | met |
 | function, error (LSB) | 0.5 | 0.100 | 0.115 | 0.211 | stage | met |
-| power (mW) | 1.5 at tt | 0.600 | 0.403 | 0.967 | stage | met |
-| settling (ns) | 40 | 13.1 | 51.2 | 10.8 | settle | pending at slow |
-| noise at 85 C (uVrms) | 200 | 198.9 | 192.8 | 208.2 | noise | pending at fast |
-| threshold, 3 sigma of 50 samples (mV) | 31 | 22.75 | | | threshold | met, project bound of 21 mV pending |
-| wake (us) | 1.0 | 1.39 | 1.99 | 2.29 | wake | pending |
+| power (mW) | 1.5 at tt | 0.613 | 0.412 | 0.984 | stage | met |
+| peak residue (mV) | | 359.5 | 361.6 | 356.3 | stage | printed |
+| settling (ns) | 40 | 32.6 | 50.7 | 24.0 | settle | pending at slow |
+| noise at 85 C (uVrms) | 200 | 198.9 | 192.7 | 208.2 | noise | pending at fast |
+| threshold, mean + 3 sigma of 50 samples (mV) | 31 | 22.75 | | | threshold | met, project bound of 21 mV pending |
+| wake (us) | 1.0 | 1.29 | 1.99 | 1.89 | wake | pending |
 | gain_loop_pm (deg) | 50 | 73.4 | 56.9 | 88.2 | loops | met |
 | cm_loop_pm (deg) | 50 | 76.4 | 86.2 | 72.6 | loops | met |
 | startup (us) | 2.0 | 0.87 | 1.53 | 1.78 | startup | met |
-| power_down, stretch (uA) | 1.0 at fast | | | see CI | pd | printed |
+| power_down, stretch (uA) | 1.0 at fast | | | 5.15 | pd | printed, missed |
 | sndr, model_match | | | | | model | not built |
 | estimator and flow rows | | | | | logic, flow | not built |
+
+Figure 1 shows the residue of the 40 staircase conversions and the error of the reconstructed
+input at tt. It was drawn by `doc/plots.py` from the stage bench record at tt of the same
+`signoff run`.
+
+![Stage transfer at tt](doc/plots/transfer_tt.png)
 
 Rows marked pending are listed in `signoff/pending` with their reason. The real-number model, the
 estimator logic, its flow and the layout of the amplifier are not built yet.
@@ -74,11 +83,31 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 - The noise figure is an estimate from .noise at 85 C: the noise across the sampling capacitors in
   the track configuration adds one for one, and the amplifier's output noise in the amplify
   configuration (top plates held at VCMI through their switch) is divided by the amplifier gain and
-  by beta. Both are integrated from 1 Hz to 100 GHz.
+  by beta. Both are integrated from 1 Hz to 100 GHz. In this bench the next stage is its 265 fF
+  sampling capacitance, because its own sampled noise belongs to it.
+- Ideal elements appear only in benches, as instruments: 0 V series sources that open the loops
+  for their loop gain, a noiseless probe across the sampling capacitors, the switches that force
+  loop nodes in the startup bench, and the static phase levels of the noise bench. No cell holds one.
 - DITHER comes from a seeded 31-bit LFSR sequence and TRIM is held at mid code 8 by bench sources,
   until the estimator logic drives them.
 
-## 5. Documents
+## 5. Parts not built yet
+
+The estimator logic `hebline_digital`, the real-number model and the drawn amplifier are not part
+of this release. The rules below are fixed for them already.
+
+- TRIM moves by one step only when the estimated stage gain leaves 3.9 +/- 1.5%, so a step of up
+  to 2.3% cannot hunt across the window. The estimator holds, and the coefficient change waits,
+  until the replica loop has settled after each move.
+- EN low restarts the 32-conversion hold-off counter asynchronously, with a release synchronised
+  to CLK, and leaves the coefficients untouched. The logic bench runs the stopped-clock power-down
+  sequence.
+- The model takes the dither and DAC steps of a mismatch run of the sampling array, because the
+  gain estimate assumes the dither step is exactly Vr/16.
+- THERM is valid from 5 ns after a falling CLK edge to the next falling edge, and the flow
+  constrains it so.
+
+## 6. Documents
 
 - `doc/design_review.rst` holds the review findings with their fixes and the runs that cover them.
 - `doc/failures.rst` keeps each design failure met, with its cause and fix.
