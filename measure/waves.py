@@ -86,9 +86,12 @@ def report(name, value):
 def supply():
     """The corner's supply voltage, which signoff sets for every run."""
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number; run this through signoff") from None
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("SIGNOFF_VDD is not set to a positive number; run this through signoff")
+    return vdd
 
 
 def entry(name, function):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, write_table
-from measure.waves import MeasureError, crossings, read_table, sample
+from measure.waves import MeasureError, crossings, read_table, sample, supply
 
 
 def test_reads_named_columns(tmp_path):
@@ -57,3 +57,18 @@ def test_sampling_outside_record_fails():
     assert sample(time, 3 * time, [0.5])[0] == pytest.approx(1.5)
     with pytest.raises(MeasureError):
         sample(time, time, [1.5])
+
+
+@pytest.mark.parametrize("text", [None, "", "1.8V", "nan", "inf", "-1.8"])
+def test_supply_must_be_a_positive_number(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        supply()
+
+
+def test_supply_reads_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    assert supply() == pytest.approx(1.7)
