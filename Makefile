@@ -9,9 +9,12 @@ BIN       := $(abspath $(VENV))/bin
 export PATH := $(BIN):$(PATH)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake)
+STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake nyquist)
 
-.PHONY: all setup stage test unit signoff pending stimulus lock plots clean
+CROSSINGS := slow_hot,fast_low,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := settle loops startup threshold tracking stage
+
+.PHONY: all setup stage test unit signoff pending stimulus lock plots crossings clean
 
 all: test
 
@@ -39,6 +42,13 @@ stimulus:
 # copies the locked limits into the project, where CI reads them
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# each block's shortest bench at the crossings of the specification's
+# ranges, outside CI; doc/crossings.py tabulates the figures
+crossings: setup
+	@status=0; signoff sim crossings/hebline_crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings || status=$$?; \
+	$(BIN)/python doc/crossings.py build/crossings > doc/crossings.rst && exit $$status
 
 plots: setup
 	$(BIN)/python doc/plots.py

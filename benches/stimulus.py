@@ -74,11 +74,15 @@ def sources(levels, dither, lows=None, enable=None):
     return lines, stop
 
 
+STAIRCASE_STEPS = 12
+
+
 def stage():
     levels = [0.0, 0.0]
-    bits = lfsr_bits(22)
+    bits = lfsr_bits(STAIRCASE_STEPS + 2)
     dither = bits[:2]
-    for index, level in enumerate(-0.5 + k / 19 for k in range(20)):
+    span = STAIRCASE_STEPS - 1
+    for index, level in enumerate(-0.5 + k / span for k in range(STAIRCASE_STEPS)):
         levels += [level, level]
         dither += [bits[2 + index], 1 - bits[2 + index]]
     return sources(levels, dither)
@@ -100,7 +104,24 @@ def wake():
     return sources(levels, dither, enable=enable)
 
 
-BENCHES = {"stage": stage, "settle": settle, "wake": wake}
+def nyquist():
+    """Clock and dither only; the deck drives its own near-Nyquist sine."""
+    count = 18
+    clock_points, stop = clock([PERIOD / 2] * count)
+    starts = [index * PERIOD for index in range(count)]
+    bits = lfsr_bits(count)
+    points = [(0.0, "{vdd}" if bits[0] else 0)]
+    for index in range(1, count):
+        start = starts[index] + DITHER_DELAY
+        points += [(start, points[-1][1]), (start + EDGE, "{vdd}" if bits[index] else 0)]
+    lines = [
+        f"vclk  clk_src  0     {pwl(clock_points)}",
+        f"vdith dith_src 0     {pwl(points)}",
+    ]
+    return lines, stop
+
+
+BENCHES = {"stage": stage, "settle": settle, "wake": wake, "nyquist": nyquist}
 
 
 def text(name):
