@@ -55,7 +55,7 @@ vdrive drive 0 dc 0
 eprp   ampp topp value = { v(shift) + v(drive)/2 }
 eprn   ampn topn value = { v(shift) - v(drive)/2 }
 
-xamp  ampp ampn VRESP VRESN rip rin rop ron rcm tail casc cmg VDD 0 amp_core
+xamp  ampp ampn VRESP VRESN rip rin rop ron rcm tail casc cmg top topb VDD 0 amp_core
 xgota rop ron tgtp tgtn tail nb pb pcas EN enb VDD 0 gain_ota
 xcma  rcm vcmo cmg nb pb pcas EN VDD 0 cm_amp
 xbias EN enb nb pb pcas casc vcmo VDD 0 bias
@@ -71,23 +71,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* beta and the top-plate common mode while amplifying
-tran 0.02n 45n
-let vr     = v(refp_src) - v(refn_src)
-let topdif = v(topp) - v(topn)
-let topcm  = (v(topp) + v(topn))/2 - v(vcmi)
-meas tran top_step find topdif at=43n
-meas tran vr_at    find vr at=43n
-meas tran top_cm   find topcm at=43n
-let beta = 16*top_step/vr_at
-let cm_shift = top_cm
-echo "beta = $&beta"
-let cm_shift_mv = 1e3*cm_shift
-echo "top_cm_shift_mv = $&cm_shift_mv"
-set beta_value = $&beta
-set shift_value = $&cm_shift
-destroy all
-
 * track configuration, top plates held at VCMI
 op
 let replica_chord = (v(rop) - v(ron))/(v(rip) - v(rin))
@@ -98,12 +81,28 @@ echo "casc_v = $&v(casc)"
 echo "cmg_v = $&v(cmg)"
 set chord_value = $&replica_chord
 
-* transfer at the quiescent point and at the amplification point
+* transfer at the quiescent point
 dc vdrive -0.14 0.14 0.002
 let vout = v(VRESP) - v(VRESN)
-let x = v(drive)
 wrdata gain_quiescent.dat vout
 destroy all
+
+* beta and the top-plate common mode while amplifying
+tran 0.02n 45n
+let vr     = v(refp_src) - v(refn_src)
+let topdif = v(topp) - v(topn)
+let topcm  = (v(topp) + v(topn))/2 - v(vcmi)
+meas tran top_step find topdif at=43n
+meas tran vr_at    find vr at=43n
+meas tran top_cm   find topcm at=43n
+let beta = 16*top_step/vr_at
+set beta_value = $&beta
+set shift_value = $&top_cm
+destroy all
+
+* An operating point after the transient fails to converge here, so the
+* circuit is reset before the second sweep.
+reset
 alter vshift dc = $shift_value
 dc vdrive -0.14 0.14 0.002
 let vout = v(VRESP) - v(VRESN)

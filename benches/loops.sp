@@ -33,7 +33,9 @@ cln  vresn 0 0.5p
 * Device under test, both loops opened for AC only
 * ----------------------------------------------------------------------
 
-xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd 0 amp_core
+* the core's supply runs through its own 0 V source for its current
+vcore vdd vddcore 0
+xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd 0 vddcore 0 amp_core
 xg   ropb ronb tgtp tgtn tail nb pb pcas en enb vdd 0 gain_ota
 xc   rcmb vcmo cmg nb pb pcas en vdd 0 cm_amp
 xb   en enb nb pb pcas casc vcmo vdd 0 bias
@@ -54,10 +56,7 @@ let main_drain_v     = v(xa.tm)
 let replica_drain_v  = v(xa.rtm)
 let replica_cm_v     = (v(rop) + v(ron))/2
 let main_cm_v        = (v(vresp) + v(vresn))/2
-let cm_source_ua     = @m.xa.xp1.msky130_fd_pr__pfet_01v8[id]*1e6
-let cm_source_rep_ua = @m.xa.xp3.msky130_fd_pr__pfet_01v8[id]*1e6
-let pair_ua          = @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let pair_rep_ua      = @m.xa.xr1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let core_ua          = i(vcore)*1e6
 let replica_gain     = (v(rop) - v(ron))/(v(rip) - v(rin))
 let supply_ua        = -i(vdd)*1e6
 echo "tail_line_v = $&tail_line_v"
@@ -65,11 +64,8 @@ echo "main_tail_drain_v = $&main_drain_v"
 echo "replica_tail_drain_v = $&replica_drain_v"
 echo "replica_cm_v = $&replica_cm_v"
 echo "main_cm_v = $&main_cm_v"
-echo "cm_source_ua = $&cm_source_ua"
-echo "cm_source_replica_ua = $&cm_source_rep_ua"
-echo "pair_ua = $&pair_ua"
-echo "pair_replica_ua = $&pair_rep_ua"
 echo "replica_gain = $&replica_gain"
+echo "core_ua = $&core_ua"
 echo "supply_ua = $&supply_ua"
 echo "cmg_v = $&v(cmg)"
 echo "casc_v = $&v(casc)"

@@ -57,7 +57,7 @@ xarray VINP VINN VREFP VREFN vcmi topp topn top topb trk trkb on onb
 vprp   topp ampp dc 0 ac 0
 vprn   topn ampn dc 0 ac 0
 
-xamp  ampp ampn VRESP VRESN rip rin rop ron rcm tail casc cmg VDD 0 amp_core
+xamp  ampp ampn VRESP VRESN rip rin rop ron rcm tail casc cmg top topb VDD 0 amp_core
 xgota rop ron tgtp tgtn tail nb pb pcas EN enb VDD 0 gain_ota
 xcma  rcm vcmo cmg nb pb pcas EN VDD 0 cm_amp
 xbias EN enb nb pb pcas casc vcmo VDD 0 bias

@@ -29,7 +29,7 @@ cinn inn 0 0.85p
 clp  vresp 0 0.5p
 cln  vresn 0 0.5p
 
-xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd 0 amp_core
+xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd 0 vdd 0 amp_core
 xg   rop ron tgtp tgtn tail nb pb pcas en enb vdd 0 gain_ota
 xc   rcm vcmo cmg nb pb pcas en vdd 0 cm_amp
 xb   en enb nb pb pcas casc vcmo vdd 0 bias

@@ -38,7 +38,7 @@ xarray VINP VINN VREFP VREFN vcmi topp topn top topb trk trkb amp ampb
 * ----------------------------------------------------------------------
 * Residue amplifier and replica loops
 * ----------------------------------------------------------------------
-xamp  topp topn VRESP VRESN rip rin rop ron rcm tail casc cmg VDD VSS amp_core
+xamp  topp topn VRESP VRESN rip rin rop ron rcm tail casc cmg top topb VDD VSS amp_core
 xgota rop ron tgtp tgtn tail nb pb pcas EN enb VDD VSS gain_ota
 xcma  rcm vcmo cmg nb pb pcas EN VDD VSS cm_amp
 xbias EN enb nb pb pcas casc vcmo VDD VSS bias

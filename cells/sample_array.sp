@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------
 
 * top-plate switch
-Xmta       TOPN   TOPB  VCMI   VCMI  sky130_fd_pr__pfet_01v8       w=60   l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ PMOS only as VCMI is high, 300 ohm at slow, well on VCMI
+Xmta       TOPN   TOPB  VCMI   VCMI  sky130_fd_pr__pfet_01v8       w=48   l=0.15 nf=4 ad=6.96 as=10.44 pd=25.16 ps=50.32   $ PMOS only as VCMI is high, four folded fingers keep the plate junction small
 
 * sampling units, two per group
 XCahi1    TOPN   bahi   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -93,7 +93,7 @@ Xmtda      bad    TDNB  VREFP  VDD   sky130_fd_pr__pfet_01v8       w=4    l=0.15
 * ----------------------------------------------------------------------
 
 * top-plate switch
-Xmtb       TOPP   TOPB  VCMI   VCMI  sky130_fd_pr__pfet_01v8       w=60   l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xmtb       TOPP   TOPB  VCMI   VCMI  sky130_fd_pr__pfet_01v8       w=48   l=0.15 nf=4 ad=6.96 as=10.44 pd=25.16 ps=50.32
 
 * sampling units, two per group
 XCbhi1    TOPP   bbhi   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
