@@ -20,13 +20,13 @@ ren    en_src   EN    50
 vtrim0 trim_lo  0  0
 vtrim3 trim_hi  0  {vdd}
 
-* one conversion of code 0 with dither +1, edges as the clock generator's
-vtop   top_src  0  dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0)
-vtopb  topb_src 0  dc 0     pwl(0 0 5n 0 5.2n {vdd})
-vtrk   trk_src  0  dc {vdd} pwl(0 {vdd} 6n {vdd} 6.2n 0)
-vtrkb  trkb_src 0  dc 0     pwl(0 0 6n 0 6.2n {vdd})
-vamp   amp_src  0  dc 0     pwl(0 0 9n 0 9.2n {vdd})
-vampb  ampb_src 0  dc {vdd} pwl(0 {vdd} 9n {vdd} 9.2n 0)
+* tracking to 3.3 us, then one conversion of code 0 with dither +1
+vtop   top_src  0  pwl(0 {vdd} 3.3u {vdd} 3.3002u 0)
+vtopb  topb_src 0  pwl(0 0 3.3u 0 3.3002u {vdd})
+vtrk   trk_src  0  pwl(0 {vdd} 3.301u {vdd} 3.3012u 0)
+vtrkb  trkb_src 0  pwl(0 0 3.301u 0 3.3012u {vdd})
+vamp   amp_src  0  pwl(0 0 3.304u 0 3.3042u {vdd})
+vampb  ampb_src 0  pwl(0 {vdd} 3.304u {vdd} 3.3042u 0)
 rtop   top_src  top   100
 rtopb  topb_src topb  100
 rtrk   trk_src  trk   100
@@ -47,13 +47,12 @@ xarray VINP VINN VREFP VREFN vcmi topp topn top topb trk trkb on onb
 +      off offb on onb off offb on onb off offb on onb
 +      on onb off offb VDD 0 sample_array
 
-* The drive sources sit between the top plates and the pair. They are 0 V
-* in the transient. In the DC sweeps the top switch holds the plates at
-* VCMI and the sources set the pair's input common mode and difference.
-vshift shift 0 dc 0
-vdrive drive 0 dc 0
-eprp   ampp topp value = { v(shift) + v(drive)/2 }
-eprn   ampn topn value = { v(shift) - v(drive)/2 }
+* The drive sits between the top plates and the pair. It sweeps the pair's
+* input difference once while the top switch holds the plates at VCMI, and
+* once while amplifying, with the plates at their own common mode.
+vdrive drive 0 pwl(0 -0.18 1u -0.18 3u 0.18 3.1u 0 3.45u 0 3.5u -0.18 5.5u 0.18)
+eprp   ampp topp value = { v(drive)/2 }
+eprn   ampn topn value = { -v(drive)/2 }
 
 xamp  ampp ampn VRESP VRESN rip rin rop ron rcm tail casc cmg top topb VDD 0 amp_core
 xgota rop ron tgtp tgtn tail nb pb pcas EN enb VDD 0 gain_ota
@@ -65,49 +64,31 @@ rclkn  clkn_src clkn 50
 xnext  VRESP VRESN clkn VDD 0 nextstage
 
 .option num_threads=1
+.save v(topp) v(topn) v(vcmi) v(rop) v(ron) v(rip) v(rin) v(refp_src) v(refn_src)
++ v(ampp) v(ampn) v(VRESP) v(VRESN) v(top)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+tran 1n 5.5u
 
-* track configuration, top plates held at VCMI
-op
-let replica_chord = (v(rop) - v(ron))/(v(rip) - v(rin))
-echo "replica_chord = $&replica_chord"
-echo "tail_line_v = $&v(tail)"
-echo "main_tail_drain_v = $&v(xamp.tm)"
-echo "casc_v = $&v(casc)"
-echo "cmg_v = $&v(cmg)"
-set chord_value = $&replica_chord
-
-* transfer at the quiescent point
-dc vdrive -0.14 0.14 0.002
-let vout = v(VRESP) - v(VRESN)
-wrdata gain_quiescent.dat vout
-destroy all
-
-* beta and the top-plate common mode while amplifying
-tran 0.02n 45n
-let vr     = v(refp_src) - v(refn_src)
+* replica chord while tracking, beta and top-plate common mode while amplifying
+let replica_gain = (v(rop) - v(ron))/(v(rip) - v(rin))
 let topdif = v(topp) - v(topn)
 let topcm  = (v(topp) + v(topn))/2 - v(vcmi)
-meas tran top_step find topdif at=43n
-meas tran vr_at    find vr at=43n
-meas tran top_cm   find topcm at=43n
+let vr     = v(refp_src) - v(refn_src)
+meas tran chord    find replica_gain at=3.2u
+meas tran top_step find topdif at=3.4u
+meas tran top_cm   find topcm at=3.4u
+meas tran vr_at    find vr at=3.4u
 let beta = 16*top_step/vr_at
-set beta_value = $&beta
-set shift_value = $&top_cm
-destroy all
+echo "beta $&beta chord $&chord shift $&top_cm" > gain_scalars.txt
 
-* An operating point after the transient fails to converge here, so the
-* circuit is reset before the second sweep.
-reset
-alter vshift dc = $shift_value
-dc vdrive -0.14 0.14 0.002
+* both sweeps, against the pair's own input difference
+let x    = v(ampp) - v(ampn)
 let vout = v(VRESP) - v(VRESN)
-wrdata gain_amplify.dat vout
-destroy all
-echo "beta $beta_value chord $chord_value shift $shift_value" > gain_scalars.txt
+let top  = v(top)
+wrdata gain_sweep.dat x vout top
 .endc
 .end

@@ -139,7 +139,9 @@ XCV4   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * RIP and RIN sit on their own string because the main string carries the
 * top-plate switch kick on VCMI (about 50 mV at each sampling edge), which
 * reached the replica inputs and moved the gain loop for some 100 ns.
-* 2.2 kohm a unit (w=1 l=5.6), about 2.8 uA.
+* 2.2 kohm a unit (w=1 l=5.6), about 2.8 uA. RIN and RIP sit 8 units apart
+* (50 mV) around the VCMI tap. A larger step compresses the replica more
+* than the main pair at slow, which spreads the stage gain over corners.
 XRR1   RBOT  r1    VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR2   r1    r2    VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR3   r2    r3    VSS sky130_fd_pr__res_high_po w=1 l=5.6
@@ -206,18 +208,18 @@ XRR63  r62   r63   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR64  r63   r64   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR65  r64   r65   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR66  r65   r66   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR67  r66   RIN   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR68  RIN   r68   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR69  r68   r69   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR67  r66   r67   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR68  r67   RIN   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR69  RIN   r69   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR70  r69   r70   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR71  r70   r71   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR72  r71   r72   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR73  r72   r73   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR74  r73   r74   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR75  r74   r75   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR76  r75   r76   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR77  r76   RIP   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR78  RIP   r78   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR76  r75   RIP   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR77  RIP   r77   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR78  r77   r78   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR79  r78   r79   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR80  r79   VREFP VSS sky130_fd_pr__res_high_po w=1 l=5.6
 
@@ -228,12 +230,13 @@ XCRIN  RIN   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------
 * Replica target divider
 * ----------------------------------------------------------------------
-* Units of 997 ohm (w=1.41 l=3.2), 90.4 units, about 5.5 uA. With ratio
-* r = 0.553 and trim step s = 0.02 the divider holds 1/(r*s) = 90.416
+* Units of 997 ohm (w=1.41 l=3.2), 111.6 units, about 4.5 uA. With ratio
+* r = 0.448 and trim step s = 0.02 the divider holds 1/(r*s) = 111.58
 * units: one from VREFP to TGTP, 42 = (1 - 8s)/s from TGTP to tap d0
-* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 32.416 from
-* d15 to RBOT. A new r changes only that bottom leg (32 units plus the
-* fractional XRD91, whose l=0.61 gives 0.416 unit).
+* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 53.58 from
+* d15 to RBOT. A new r changes only that bottom leg (53 units plus the
+* fractional XRD112, whose l=1.38 gives 0.58 unit with the end resistance).
+* At mid trim the replica chord target is 10*r = 4.48.
 XRD1   VREFP TGTP  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD2   TGTP  u1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD3   u1    u2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -324,7 +327,28 @@ XRD87  v28   v29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD88  v29   v30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD89  v30   v31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD90  v31   v32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD91  v32   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=0.61
+XRD91  v32   v33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD92  v33   v34   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD93  v34   v35   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD94  v35   v36   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD95  v36   v37   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD96  v37   v38   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD97  v38   v39   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD98  v39   v40   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD99  v40   v41   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD100 v41   v42   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD101 v42   v43   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD102 v43   v44   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD103 v44   v45   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD104 v45   v46   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD105 v46   v47   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD106 v47   v48   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD107 v48   v49   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD108 v49   v50   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD109 v50   v51   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD110 v51   v52   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD111 v52   v53   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD112 v53   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=1.38
 
 
 * ----------------------------------------------------------------------

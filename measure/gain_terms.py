@@ -6,7 +6,7 @@ import numpy as np
 
 from .noise import read_scalars
 from .transfer import VREF, amplifier_input, dither_sign, fit_cubic, stage_code
-from .waves import MeasureError, entry, read_table, report, run_dir
+from .waves import MeasureError, entry, read_table, report, run_dir, supply
 
 THRESHOLDS = np.array([-5, -3, -1, 1, 3, 5]) * VREF / 8
 SLOPE_SPAN = 10e-3
@@ -65,19 +65,39 @@ def terms(beta, chord, quiescent, amplify, v):
     }
 
 
+QUIESCENT = (1.05e-6, 2.95e-6)
+AMPLIFY = (3.55e-6, 5.45e-6)
+
+
+def window(table, span, tracking, vdd):
+    """The sweep within span, sorted by the pair's input difference.
+
+    The top switch must be closed (tracking) or open throughout, as the deck sets it.
+    """
+    time = table["time"]
+    inside = (time >= span[0]) & (time <= span[1])
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError(f"fewer than 20 samples between {1e6 * span[0]:g} and {1e6 * span[1]:g} us")
+    closed = table["top"][inside] > vdd / 2
+    if not (np.all(closed) if tracking else not np.any(closed)):
+        raise MeasureError(f"the top switch is not {'closed' if tracking else 'open'} "
+                           f"between {1e6 * span[0]:g} and {1e6 * span[1]:g} us")
+    order = np.argsort(table["x"][inside])
+    return table["x"][inside][order], table["vout"][inside][order]
+
+
 def main():
     folder = run_dir()
+    vdd = supply()
     scalars = read_scalars(folder / "gain_scalars.txt")
     for name in ("beta", "chord", "shift"):
         if name not in scalars:
             raise MeasureError(f"gain_scalars.txt has no {name}")
-    sweeps = []
-    for name in ("gain_quiescent.dat", "gain_amplify.dat"):
-        table = read_table(folder / name, ["vout"])
-        scale = next(key for key in table if key != "vout")
-        sweeps.append((table[scale], table["vout"]))
+    table = read_table(folder / "gain_sweep.dat", ["x", "vout", "top"])
+    quiescent = window(table, QUIESCENT, True, vdd)
+    amplify = window(table, AMPLIFY, False, vdd)
     report("top_cm_shift_mv", 1e3 * scalars["shift"])
-    for name, value in terms(scalars["beta"], scalars["chord"], *sweeps, stage_inputs()).items():
+    for name, value in terms(scalars["beta"], scalars["chord"], quiescent, amplify, stage_inputs()).items():
         report(name, value)
 
 
