@@ -85,7 +85,9 @@ def stage():
 
 
 def settle():
-    levels = [-0.058, 0.058, 0.058, -0.058]
+    # Full scale takes the end codes, where the forced dither gives the largest
+    # nominal residue, v = +/-(Vr/4 - Vr/16) = +/-93.75 mV.
+    levels = [-0.5, 0.5, 0.5, -0.5]
     dither = [0, 1, 1, 0]
     lows = [PERIOD / 2, 300e-9, PERIOD / 2, 300e-9]
     return sources(levels, dither, lows)

@@ -79,7 +79,7 @@ xpb8   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 
 xntailm tail   top    tailm  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptailm tail   topb   tailm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctailm tailm  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xctailm tailm  vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xncascm casc   top    cascm  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcascm casc   topb   cascm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccascm cascm  vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16

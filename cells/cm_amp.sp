@@ -8,7 +8,7 @@
 * output pole without a compensation cap, while 6 uA still slews cmg fast
 xi1  f1  rcm  s1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2  f2  vcmo s2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs  s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=160.8
+xrs  s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xt1  s1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xt2  s2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -29,7 +29,7 @@ xpc  cmg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * compensation, tied to VDD like the source gates it holds
 * The gate load of the cm_amp input at rcm cost phase, so the dominant
 * pole is pulled down with 0.5 pF to keep 50 deg at the fast corner.
-xcc  cmg vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc  cmg vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * CM line wiring to both arrays (estimate)
 cwg  cmg vss 30f
