@@ -230,13 +230,14 @@ XCRIN  RIN   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------
 * Replica target divider
 * ----------------------------------------------------------------------
-* Units of 997 ohm (w=1.41 l=3.2), 111.6 units, about 4.5 uA. With ratio
-* r = 0.448 and trim step s = 0.02 the divider holds 1/(r*s) = 111.58
+* Units of 997 ohm (w=1.41 l=3.2), 112.6 units, about 4.5 uA. With ratio
+* r = 0.4443 and trim step s = 0.02 the divider holds 1/(r*s) = 112.55
 * units: one from VREFP to TGTP, 42 = (1 - 8s)/s from TGTP to tap d0
-* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 53.58 from
-* d15 to RBOT. A new r changes only that bottom leg (53 units plus the
-* fractional XRD112, whose l=1.38 gives 0.58 unit with the end resistance).
-* At mid trim the replica chord target is 10*r = 4.48.
+* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 54.55 from
+* d15 to RBOT. A new r changes only that bottom leg (54 units plus the
+* fractional XRD113, whose l=1.25 gives 0.55 unit with the end resistance).
+* At mid trim the replica chord target is 10*r = 4.443, which centres the
+* stage gain between the slow and fast corners.
 XRD1   VREFP TGTP  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD2   TGTP  u1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD3   u1    u2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -348,7 +349,8 @@ XRD108 v49   v50   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD109 v50   v51   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD110 v51   v52   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD111 v52   v53   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD112 v53   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=1.38
+XRD112 v53   v54   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD113 v54   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=1.25
 
 
 * ----------------------------------------------------------------------
