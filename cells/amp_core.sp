@@ -85,7 +85,7 @@ xpcascm casc   topb   cascm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xccascm cascm  vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xncmgm cmg    top    cmgm   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcmgm cmg    topb   cmgm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * wire loads (estimate)
 cwp    vresp  vss 20f
