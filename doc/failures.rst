@@ -127,3 +127,59 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - The reference at the stage's pins sits 0.46 mV below 0.5 V (ladder current through
        the 10 ohm sources), and the reconstruction used 0.5 V.
      - The reconstruction uses the mean reference measured at the pins, 0.116 LSB then.
+   * - amp_core
+     - Stage gain of 4.063 at slow against 3.828 at fast, while the noise bench read a
+       main small-signal gain of 4.48 to 4.50 at every corner.
+     - The gain terms bench split the stage gain at each corner. The operating point
+       during amplification moved the gain by 0.1% and the cubic fit folded in less than
+       0.02%. The replica's chord at its 62.5 mV step lay 6.1% below the main pair's
+       small-signal gain at slow and 1.4% at fast, because the pair ran near 0.12 V of
+       overdrive at -40 C. The noise bench runs every corner at 85 C, so it hid this.
+     - Replica step cut to 50 mV, pair units at W/L 32 and L = 0.35 um, top-plate switch
+       folded into four fingers (beta 0.885 to 0.867), target divider recentred. The
+       gain terms bench predicts 3.96, 3.89 and 3.84 at slow, tt and fast.
+   * - amp_core
+     - With the pair current doubled for noise, the gain loop railed at fast with a replica
+       gain of 4.31 at 1 mA in the core.
+     - At W/L 20 the fast-corner pair needed more overdrive than its tail and cascode
+       headroom allowed, so the gain stopped rising with current.
+     - Pair at W/L 28, then 32. The loop holds the gain at fast with 0.34 V on the tail
+       drain.
+   * - amp_core
+     - Amplifier noise rose from 170 to 188 uV when the load resistance was cut by 1.6 for
+       a larger gm.
+     - The output pole moved out with the lower resistance, and nothing loaded the
+       outputs more.
+     - A MIM capacitor across the outputs sets the noise bandwidth. 152, 144 and 162 uV
+       in all at tt, slow and fast (85 C).
+   * - amp_core
+     - Residue excursion of +1.3 mV peaking 40 ns into the step at slow, with the replica
+       gain dipping 1.4% and the cascode line rising 18 mV and recovering over 40 ns.
+     - The top-plate common-mode dip between TRK falling and AMP rising kicked the shared
+       cascode, tail and CM lines through the main amplifier's gates, and the replica and
+       its loop carried the kick into the main gain.
+     - The main tail, cascode and CM-source gates are sampled while the array tracks and
+       held while it amplifies. The residue at slow now approaches its final value
+       monotonically.
+   * - gain_terms (bench)
+     - The operating point after the beta transient failed to converge, with gmin and
+       source stepping each failing, and the run did not finish in 10 minutes.
+     - An operating point solved after a transient in the same run. The same deck
+       converged when run alone with its cells in another order.
+     - The bench is one transient: both transfer sweeps are slow ramps of the drive, one
+       while tracking and one while amplifying. 35 s at tt.
+   * - ladder
+     - After a wake at slow the replica gain crept by 0.8% with a time constant near
+       0.5 us, long after both loops had settled.
+     - TGTN reached the OTA through the trim mux, whose standard-threshold gates are
+       nearly off at 0.93 V at slow and -40 C, so it settled through some megohms.
+     - Trim mux on low-threshold switches. TGTN settles within 0.25 us of EN at slow.
+   * - gain_ota
+     - After a wake at slow the replica had no gain for 0.8 us, then overshot to a gain of
+       6.9.
+     - The folding nodes started low and charged through the large input devices in
+       some 300 ns, the output stage sat at its clamp, and y had to slew down from VDD.
+       The OTA then wound up against the empty replica.
+     - Folding nodes preset to VDD and y held low in power-down, so the tail line is driven
+       from its limiter as soon as the bias lines are up. Limiter cut to about 40 uA.
+       The replica gain is within 1% 0.42 to 0.50 us after EN on the loop-only bench.
