@@ -183,3 +183,11 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Folding nodes preset to VDD and y held low in power-down, so the tail line is driven
        from its limiter as soon as the bias lines are up. Limiter cut to about 40 uA.
        The replica gain is within 1% 0.42 to 0.50 us after EN on the loop-only bench.
+   * - gain_ota
+     - Wake of 0.79 us at fast after the fixes above, with the stage gain 16% high at
+       0.39 us and falling slowly.
+     - With y released from 0 V the wide tail line driver held the line on its limiter
+       until y had integrated up to near 0.5 V, at only 2 V/us once the error was small.
+     - Driver narrowed to W = 2.5 um, so y runs near 0.2 to 0.3 V, and the Miller
+       capacitor cut to 72 fF to keep the crossover above 3 MHz. Wake 0.59, 0.69 and
+       0.69 us at tt, slow and fast.
