@@ -139,7 +139,9 @@ XCV4   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * RIP and RIN sit on their own string because the main string carries the
 * top-plate switch kick on VCMI (about 50 mV at each sampling edge), which
 * reached the replica inputs and moved the gain loop for some 100 ns.
-* 2.2 kohm a unit (w=1 l=5.6), about 2.8 uA.
+* 2.2 kohm a unit (w=1 l=5.6), about 2.8 uA. RIN and RIP sit 8 units apart
+* (50 mV) around the VCMI tap. A larger step compresses the replica more
+* than the main pair at slow, which spreads the stage gain over corners.
 XRR1   RBOT  r1    VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR2   r1    r2    VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR3   r2    r3    VSS sky130_fd_pr__res_high_po w=1 l=5.6
@@ -206,18 +208,18 @@ XRR63  r62   r63   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR64  r63   r64   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR65  r64   r65   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR66  r65   r66   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR67  r66   RIN   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR68  RIN   r68   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR69  r68   r69   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR67  r66   r67   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR68  r67   RIN   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR69  RIN   r69   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR70  r69   r70   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR71  r70   r71   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR72  r71   r72   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR73  r72   r73   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR74  r73   r74   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR75  r74   r75   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR76  r75   r76   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR77  r76   RIP   VSS sky130_fd_pr__res_high_po w=1 l=5.6
-XRR78  RIP   r78   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR76  r75   RIP   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR77  RIP   r77   VSS sky130_fd_pr__res_high_po w=1 l=5.6
+XRR78  r77   r78   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR79  r78   r79   VSS sky130_fd_pr__res_high_po w=1 l=5.6
 XRR80  r79   VREFP VSS sky130_fd_pr__res_high_po w=1 l=5.6
 
@@ -228,12 +230,14 @@ XCRIN  RIN   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------
 * Replica target divider
 * ----------------------------------------------------------------------
-* Units of 997 ohm (w=1.41 l=3.2), 90.4 units, about 5.5 uA. With ratio
-* r = 0.553 and trim step s = 0.02 the divider holds 1/(r*s) = 90.416
+* Units of 997 ohm (w=1.41 l=3.2), 112.3 units, about 4.5 uA. With ratio
+* r = 0.4453 and trim step s = 0.02 the divider holds 1/(r*s) = 112.28
 * units: one from VREFP to TGTP, 42 = (1 - 8s)/s from TGTP to tap d0
-* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 32.416 from
-* d15 to RBOT. A new r changes only that bottom leg (32 units plus the
-* fractional XRD91, whose l=0.61 gives 0.416 unit).
+* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 54.28 from
+* d15 to RBOT. A new r changes only that bottom leg (53 units plus the
+* longer XRD112, whose l=4.41 gives 1.28 units with the end resistance).
+* At mid trim the replica chord target is 10*r = 4.453, which centres the
+* stage gain between the slow and fast corners.
 XRD1   VREFP TGTP  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD2   TGTP  u1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD3   u1    u2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -324,78 +328,102 @@ XRD87  v28   v29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD88  v29   v30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD89  v30   v31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD90  v31   v32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD91  v32   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=0.61
+XRD91  v32   v33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD92  v33   v34   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD93  v34   v35   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD94  v35   v36   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD95  v36   v37   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD96  v37   v38   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD97  v38   v39   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD98  v39   v40   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD99  v40   v41   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD100 v41   v42   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD101 v42   v43   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD102 v43   v44   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD103 v44   v45   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD104 v45   v46   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD105 v46   v47   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD106 v47   v48   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD107 v48   v49   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD108 v49   v50   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD109 v50   v51   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD110 v51   v52   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD111 v52   v53   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD112 v53   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=4.41
 
 
 * ----------------------------------------------------------------------
 * Trim mux, binary tree of transmission gates
 * ----------------------------------------------------------------------
+* The taps sit near 0.93 V, where standard-threshold gates at slow and
+* -40 C are almost off, and TGTN then took microseconds to follow a wake.
+* Low-threshold switches keep the tree near 30 kohm at slow.
 * level 0, TRIM0
-XN00     d0    TRIMB0 m0_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP00     d0    TRIM0  m0_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN01     d1    TRIM0  m0_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP01     d1    TRIMB0 m0_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN02     d2    TRIMB0 m0_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP02     d2    TRIM0  m0_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN03     d3    TRIM0  m0_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP03     d3    TRIMB0 m0_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN04     d4    TRIMB0 m0_2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP04     d4    TRIM0  m0_2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN05     d5    TRIM0  m0_2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP05     d5    TRIMB0 m0_2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN06     d6    TRIMB0 m0_3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP06     d6    TRIM0  m0_3  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN07     d7    TRIM0  m0_3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP07     d7    TRIMB0 m0_3  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN08     d8    TRIMB0 m0_4  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP08     d8    TRIM0  m0_4  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN09     d9    TRIM0  m0_4  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP09     d9    TRIMB0 m0_4  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN010    d10   TRIMB0 m0_5  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP010    d10   TRIM0  m0_5  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN011    d11   TRIM0  m0_5  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP011    d11   TRIMB0 m0_5  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN012    d12   TRIMB0 m0_6  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP012    d12   TRIM0  m0_6  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN013    d13   TRIM0  m0_6  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP013    d13   TRIMB0 m0_6  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN014    d14   TRIMB0 m0_7  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP014    d14   TRIM0  m0_7  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN015    d15   TRIM0  m0_7  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP015    d15   TRIMB0 m0_7  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN00     d0    TRIMB0 m0_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP00     d0    TRIM0  m0_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN01     d1    TRIM0  m0_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP01     d1    TRIMB0 m0_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN02     d2    TRIMB0 m0_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP02     d2    TRIM0  m0_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN03     d3    TRIM0  m0_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP03     d3    TRIMB0 m0_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN04     d4    TRIMB0 m0_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP04     d4    TRIM0  m0_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN05     d5    TRIM0  m0_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP05     d5    TRIMB0 m0_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN06     d6    TRIMB0 m0_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP06     d6    TRIM0  m0_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN07     d7    TRIM0  m0_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP07     d7    TRIMB0 m0_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN08     d8    TRIMB0 m0_4  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP08     d8    TRIM0  m0_4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN09     d9    TRIM0  m0_4  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP09     d9    TRIMB0 m0_4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN010    d10   TRIMB0 m0_5  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP010    d10   TRIM0  m0_5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN011    d11   TRIM0  m0_5  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP011    d11   TRIMB0 m0_5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN012    d12   TRIMB0 m0_6  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP012    d12   TRIM0  m0_6  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN013    d13   TRIM0  m0_6  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP013    d13   TRIMB0 m0_6  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN014    d14   TRIMB0 m0_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP014    d14   TRIM0  m0_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN015    d15   TRIM0  m0_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP015    d15   TRIMB0 m0_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 1, TRIM1
-XN10     m0_0  TRIMB1 m1_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP10     m0_0  TRIM1  m1_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN11     m0_1  TRIM1  m1_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP11     m0_1  TRIMB1 m1_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN12     m0_2  TRIMB1 m1_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP12     m0_2  TRIM1  m1_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN13     m0_3  TRIM1  m1_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP13     m0_3  TRIMB1 m1_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN14     m0_4  TRIMB1 m1_2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP14     m0_4  TRIM1  m1_2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN15     m0_5  TRIM1  m1_2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP15     m0_5  TRIMB1 m1_2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN16     m0_6  TRIMB1 m1_3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP16     m0_6  TRIM1  m1_3  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN17     m0_7  TRIM1  m1_3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP17     m0_7  TRIMB1 m1_3  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN10     m0_0  TRIMB1 m1_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP10     m0_0  TRIM1  m1_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN11     m0_1  TRIM1  m1_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP11     m0_1  TRIMB1 m1_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN12     m0_2  TRIMB1 m1_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP12     m0_2  TRIM1  m1_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN13     m0_3  TRIM1  m1_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP13     m0_3  TRIMB1 m1_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN14     m0_4  TRIMB1 m1_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP14     m0_4  TRIM1  m1_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN15     m0_5  TRIM1  m1_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP15     m0_5  TRIMB1 m1_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN16     m0_6  TRIMB1 m1_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP16     m0_6  TRIM1  m1_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN17     m0_7  TRIM1  m1_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP17     m0_7  TRIMB1 m1_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 2, TRIM2
-XN20     m1_0  TRIMB2 m2_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP20     m1_0  TRIM2  m2_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN21     m1_1  TRIM2  m2_0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP21     m1_1  TRIMB2 m2_0  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN22     m1_2  TRIMB2 m2_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP22     m1_2  TRIM2  m2_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN23     m1_3  TRIM2  m2_1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP23     m1_3  TRIMB2 m2_1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN20     m1_0  TRIMB2 m2_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP20     m1_0  TRIM2  m2_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN21     m1_1  TRIM2  m2_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP21     m1_1  TRIMB2 m2_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN22     m1_2  TRIMB2 m2_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP22     m1_2  TRIM2  m2_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN23     m1_3  TRIM2  m2_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP23     m1_3  TRIMB2 m2_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 3, TRIM3
-XN30     m2_0  TRIMB3 TGTN  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP30     m2_0  TRIM3  TGTN  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN31     m2_1  TRIM3  TGTN  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP31     m2_1  TRIMB3 TGTN  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN30     m2_0  TRIMB3 TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP30     m2_0  TRIM3  TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN31     m2_1  TRIM3  TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP31     m2_1  TRIMB3 TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ladder
