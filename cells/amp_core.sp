@@ -41,11 +41,6 @@ xrx2 cmm vresn vss sky130_fd_pr__res_high_po w=0.5 l=17.66
 xp1  vresp cmg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xp2  vresn cmg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* wire loads (estimate)
-cwp  vresp vss 20f
-cwn  vresn vss 20f
-cwt  tm    vss 10f
-
 * ----------------------------------------------------------------------
 * Replica, half width, half current, double load
 * ----------------------------------------------------------------------
@@ -68,8 +63,4 @@ xrx6 rxn1 ron  vss sky130_fd_pr__res_high_po w=0.5 l=17.66
 
 xp3  rop cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xp4  ron cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* wire loads (estimate)
-cwrp rop vss 10f
-cwrn ron vss 10f
 .ends amp_core
