@@ -11,7 +11,7 @@ export PATH := $(BIN):$(PATH)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake)
 
-.PHONY: all setup stage test unit signoff pending stimulus lock plots clean
+.PHONY: all setup stage layout layout-plot test unit signoff pending stimulus lock plots clean
 
 all: test
 
@@ -44,6 +44,23 @@ plots: setup
 	$(BIN)/python doc/plots.py
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# always redrawn, because it takes a second and a planted fault edits the script
+layout:
+	@mkdir -p build
+	@rm -f build/amp_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp_core.tcl </dev/null >build/amp_core.magic.log 2>&1 \
+	    || { tail -20 build/amp_core.magic.log; exit 1; }
+	@! grep -a "^Error" build/amp_core.magic.log
+	@test -s build/amp_core.gds || { echo "build/amp_core.gds was not written"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 test: unit signoff pending
@@ -51,7 +68,7 @@ test: unit signoff pending
 unit: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

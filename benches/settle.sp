@@ -4,6 +4,17 @@ Hebline settle bench, largest residue steps of both signs
 * ----------------------------------------------------------------------
 
 .include benches/stage_harness.inc
+
+* every cell, so the deck also runs where only the drawn core is listed
+.include cells/sample_array.sp
+.include cells/ladder.sp
+.include cells/comparator.sp
+.include cells/amp_core.sp
+.include cells/gain_ota.sp
+.include cells/cm_amp.sp
+.include cells/bias.sp
+.include cells/clockgen.sp
+
 .include benches/settle_stimulus.inc
 ven    en_src   0  {vdd}
 

@@ -42,11 +42,14 @@ set rows {
 
 set ports {inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd vss}
 
+# outputs never run beside each other on a track or a column
+set outputs {vresp vresn rop ron}
+
 # ----------------------------------------------------------------------
 # Grid, microns
 # ----------------------------------------------------------------------
 set gap      0.6
-set track    0.8
+set track    1.2
 set clear    1.2
 set column   1.2
 set left     -2.0
@@ -62,6 +65,25 @@ proc rect {layer x1 y1 x2 y2} {
 proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+
+# orders nets so that no two outputs are neighbours where others can
+# stand between them
+proc spread {nets outputs} {
+    set loud {}
+    set quiet {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $outputs} { lappend loud $net } else { lappend quiet $net }
+    }
+    set order {}
+    foreach net $loud {
+        lappend order $net
+        if {[llength $quiet]} {
+            lappend order [lindex $quiet 0]
+            set quiet [lrange $quiet 1 end]
+        }
+    }
+    return [concat $order $quiet]
+}
 
 proc via {cut x y} {
     switch $cut {
@@ -111,8 +133,8 @@ foreach {kind body pattern nets} $rows {
             lappend below {*}[lrange $terminals 1 end]
         }
     }
-    set below [lsort -unique $below]
-    set above [lsort -unique $above]
+    set below [spread $below $outputs]
+    set above [spread $above $outputs]
 
     set index 0
     foreach net $below {
@@ -201,9 +223,13 @@ foreach stub $stubs {
 # left of the rows, joined to each of its m2 tracks.
 set count {}
 dict for {key value} $tracks { dict incr count [lindex $value 0] }
-set columns {}
+set joined {}
 dict for {net n} $count {
-    if {$n > 1 || $net in $ports} {
+    if {$n > 1 || $net in $ports} { lappend joined $net }
+}
+set columns {}
+foreach net [spread [concat vss vdd $joined] $outputs] {
+    if {$net in $joined} {
         dict set columns $net [expr {$left - $column * [dict size $columns]}]
     }
 }
