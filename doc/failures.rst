@@ -127,3 +127,29 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - The reference at the stage's pins sits 0.46 mV below 0.5 V (ladder current through
        the 10 ohm sources), and the reconstruction used 0.5 V.
      - The reconstruction uses the mean reference measured at the pins, 0.116 LSB then.
+   * - amp_core (layout)
+     - LVS refused the first drawn core: the replica tail was W = 18 um against 24 um.
+     - The tail row's pattern held six replica units instead of eight.
+     - Pattern rewritten as two mirrored halves of eight main and four replica units each
+       around the diode.
+   * - amp_core (layout)
+     - Metal3 minimum area errors in both DRC decks.
+     - Columns of nets with a single track, and the MIM drops that landed on their own
+       track, were no more than a via pad.
+     - Columns extended 0.5 um past their end tracks, and the MIM drop moved 2 um below
+       the capacitor.
+   * - amp_core (layout)
+     - Settling on the extracted core of 40.4 ns at tt, against 32.6 ns on the schematic.
+     - Tracks in name order put vresp beside vresn and rop beside vresn at 0.8 um pitch.
+       vresp and vresn carried 53 and 58 fF, with 15 fF between them.
+     - No two outputs share a neighbouring track or column, and the track pitch is 1.2 um.
+       The outputs carry 44 and 47 fF and the extracted core settles in 34.4 ns at tt.
+   * - sample_array (tracking bench)
+     - HD3 of the held tone of -25.5 dBc at slow, against -85.4 dBc at tt and -78.7 dBc at
+       fast.
+     - The PMOS-only top-plate switch barely conducts at slow with its source on VCMI, so
+       the top plates follow the input by up to 96 mV while tracking, most when their own
+       input is low.
+     - Not in the input switches. A run with the top-plate switches as low-threshold PMOS
+       (W = 120 um, L = 0.35 um) in a scratch copy gave 0.3 mV of top-plate error and
+       -59.3 dBc. The row stays missed at slow.

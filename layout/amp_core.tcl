@@ -165,12 +165,17 @@ foreach {kind body pattern nets} $rows {
             rect nwell -0.4 [expr {$base - 0.4}] [expr {$x + 0.4}] [expr {$base + $height + 0.4}]
         }
     } elseif {$cap} {
-        lassign [place ${kind}_0 $x $base $generator w $w l $l] ox oy width height
-        lassign [dict get $nets [lindex $pattern 0]] top bottom
-        set drop [expr {$base - 2.0}]
-        lappend stubs [list $kind $top    $ox                          $oy below $drop]
-        lappend stubs [list $kind $bottom [expr {$ox + $w / 2 + 0.67}] $oy below $drop]
-        set x $width
+        set index 0
+        foreach symbol $pattern {
+            lassign [place ${kind}_$index $x $base $generator w $w l $l] ox oy width height
+            lassign [dict get $nets $symbol] top bottom
+            set drop [expr {$base - 2.0}]
+            lappend stubs [list $kind $top    $ox                          $oy below $drop]
+            lappend stubs [list $kind $bottom [expr {$ox + $w / 2 + 0.67}] $oy below $drop]
+            set x [expr {$x + $width + 3.0}]
+            incr index
+        }
+        set x [expr {$x - 3.0}]
     } else {
         set count [llength $pattern]
         lassign [place ${kind}_0 $x $base $generator w $w l $l nx $count wmin 0.35 wmax 0 viagl 100] \
