@@ -153,3 +153,25 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Not in the input switches. A run with the top-plate switches as low-threshold PMOS
        (W = 120 um, L = 0.35 um) in a scratch copy gave 0.3 mV of top-plate error and
        -59.3 dBc. The row stays missed at slow.
+   * - sample_array (tracking bench)
+     - Attempt 1 at the slow HD3: input switches widened from 20 to 40 um left -25.5 dBc.
+     - The top-plate error comes from the top-plate switch, so the input switches cannot
+       remove it.
+     - Kept for attempt 3. In a scratch copy with low-threshold top-plate switches
+       (W = 120 um, L = 0.35 um), 40 um input switches gave -63.9 dBc against -59.3 dBc
+       at 20 um.
+   * - sample_array (tracking bench)
+     - Attempt 2 at the slow HD3: only the PMOS input switches widened to 40 um, with the
+       same scratch top-plate switches, gave -62.0 dBc.
+     - Both halves of each input switch vary with the signal at slow.
+     - Not kept. A scratch top-plate switch of W = 240 um gave -48.2 dBc, because its
+       larger channel charge splits between VCMI and plates whose impedance moves with
+       the signal.
+   * - sample_array (tracking bench)
+     - Attempt 3 at the slow HD3: input switches at 40 um, well-follow switches at 4 um
+       and well loads of 80 fF. -25.5 dBc at slow with the present top-plate switch,
+       -90.8 dBc at tt and -78.4 dBc at fast.
+     - The well follows a 4.9 MHz input only if its switch grows with its load.
+     - Kept. With low-threshold top-plate switches of W = 60 um, L = 0.35 um in a scratch
+       copy the slow figure is -69.7 dBc (-65.0 dBc with 20 um input switches). The row
+       stays missed at slow until the top-plate switch conducts there.
