@@ -38,22 +38,22 @@ XCak62    TOPN   bak6   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCad     TOPN   bad     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input switches
-Xmnahi     bahi   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 40 um: 0.6 kohm worst at slow, for HD3 at slow (tracking bench)
-Xmpahi     bahi   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnalo     balo   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpalo     balo   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak1     bak1   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak1     bak1   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak2     bak2   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak2     bak2   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak3     bak3   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak3     bak3   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak4     bak4   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak4     bak4   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak5     bak5   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak5     bak5   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnak6     bak6   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpak6     bak6   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xmnahi     bahi   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 um: 1.2 kohm worst at slow on a 100 fF group
+Xmpahi     bahi   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnalo     balo   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpalo     balo   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak1     bak1   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak1     bak1   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak2     bak2   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak2     bak2   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak3     bak3   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak3     bak3   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak4     bak4   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak4     bak4   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak5     bak5   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak5     bak5   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnak6     bak6   TRK   VINP   pwa   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpak6     bak6   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * The input switches sit in their own p-well (in deep n-well) and n-well.
 * Both wells follow the input while tracking, which removes the body effect
@@ -61,11 +61,11 @@ Xmpak6     bak6   TRKB  VINP   nwa   sky130_fd_pr__pfet_01v8       w=40   l=0.15
 * holds they go back to the rails, because a well left at the input would
 * forward-bias the junctions on plates driven to VREFP or VREFN and leak
 * into the reference switches (0.8 mV error on the top plates at fast).
-Xmwnav     pwa    TRK   VINP   VSS   sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ only charges the well, sized to follow a 4.9 MHz input
-Xmwpav     pwa    TRKB  VINP   VDD   sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmwnav     pwa    TRK   VINP   VSS   sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ only charges the well
+Xmwpav     pwa    TRKB  VINP   VDD   sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmwnas     pwa    TRKB  VSS    VSS   sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmnnav     nwa    TRK   VINP   VSS   sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmnpav     nwa    TRKB  VINP   VDD   sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmnnav     nwa    TRK   VINP   VSS   sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnpav     nwa    TRKB  VINP   VDD   sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnpas     nwa    TRK   VDD    VDD   sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference switches
@@ -115,29 +115,29 @@ XCbk62    TOPP   bbk6   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCbd     TOPP   bbd     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input switches
-Xmnbhi     bbhi   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbhi     bbhi   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnblo     bblo   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpblo     bblo   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk1     bbk1   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk1     bbk1   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk2     bbk2   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk2     bbk2   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk3     bbk3   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk3     bbk3   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk4     bbk4   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk4     bbk4   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk5     bbk5   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk5     bbk5   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmnbk6     bbk6   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpbk6     bbk6   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=40   l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xmnbhi     bbhi   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbhi     bbhi   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnblo     bblo   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpblo     bblo   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk1     bbk1   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk1     bbk1   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk2     bbk2   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk2     bbk2   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk3     bbk3   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk3     bbk3   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk4     bbk4   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk4     bbk4   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk5     bbk5   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk5     bbk5   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmnbk6     bbk6   TRK   VINN   pwb   sky130_fd_pr__nfet_01v8_lvt   w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmpbk6     bbk6   TRKB  VINN   nwb   sky130_fd_pr__pfet_01v8       w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * well switches
-Xmwnbv     pwb    TRK   VINN   VSS   sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmwpbv     pwb    TRKB  VINN   VDD   sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmwnbv     pwb    TRK   VINN   VSS   sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmwpbv     pwb    TRKB  VINN   VDD   sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmwnbs     pwb    TRKB  VSS    VSS   sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmnnbv     nwb    TRK   VINN   VSS   sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmnpbv     nwb    TRKB  VINN   VDD   sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmnnbv     nwb    TRK   VINN   VSS   sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnpbv     nwb    TRKB  VINN   VDD   sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnpbs     nwb    TRK   VDD    VDD   sky130_fd_pr__pfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference switches
@@ -189,13 +189,12 @@ Cwbk5    bbk5   VSS 4f
 Cwbk6    bbk6   VSS 4f
 Cwbd     bbd     VSS 2f
 
-* Estimated well loads, 80 fF each: the input p-well to its deep n-well
-* (at VDD) and the n-well to substrate, for a well holding eight 40 um
-* switches and its own.
-Cwpwa   pwa   VDD 80f
-Cwnwa   nwa   VSS 80f
-Cwpwb   pwb   VDD 80f
-Cwnwb   nwb   VSS 80f
+* Estimated well loads, 40 fF each: the input p-well to its deep n-well
+* (at VDD) and the n-well to substrate, for a well holding nine switches.
+Cwpwa   pwa   VDD 40f
+Cwnwa   nwa   VSS 40f
+Cwpwb   pwb   VDD 40f
+Cwnwb   nwb   VSS 40f
 
 * Estimated top-plate wiring is 20 fF a side: about 220 um of met4 strap
 * across the 17 units and out to the amplifier.

@@ -172,6 +172,9 @@ schematic. Each entry gives what was seen, the cause and the fix.
        and well loads of 80 fF. -25.5 dBc at slow with the present top-plate switch,
        -90.8 dBc at tt and -78.4 dBc at fast.
      - The well follows a 4.9 MHz input only if its switch grows with its load.
-     - Kept. With low-threshold top-plate switches of W = 60 um, L = 0.35 um in a scratch
-       copy the slow figure is -69.7 dBc (-65.0 dBc with 20 um input switches). The row
-       stays missed at slow until the top-plate switch conducts there.
+     - Not kept. With low-threshold top-plate switches of W = 60 um, L = 0.35 um in a
+       scratch copy the slow figure is -69.7 dBc (-65.0 dBc with 20 um input switches),
+       but the settle bench on the schematic at tt went from 32.5 to 36.1 ns (34.8 ns with
+       the well-reset switches at 2 um), because the wells and the larger bottom-plate
+       junctions are kicked when the plates go to the references. The input switches stay
+       at 20 um and the row stays missed at slow until the top-plate switch conducts there.
