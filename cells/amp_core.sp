@@ -1,66 +1,134 @@
 * ----------------------------------------------------------------------
 * amp_core.sp   Residue amplifier pair and half-scale replica
 * ----------------------------------------------------------------------
-.subckt amp_core inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd vss
+.subckt amp_core inp inn vresp vresn rip rin rop ron rcm tail casc cmg top topb vdd vss
 
 * ----------------------------------------------------------------------
 * Main amplifier
 * ----------------------------------------------------------------------
 
-* input pair
-* lvt keeps the tail drain off the rail at fast, and W*L keeps Cgs near 25 fF
-xm1  dn  inp tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xm2  dp  inn tm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* input pair, 4 units a side
+* lvt keeps the tail drain off the rail at fast
+xma1   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xma2   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xma3   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xma4   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb1   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb2   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb3   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb4   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * cascodes
-xc1  vresn casc dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xc2  vresp casc dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xca1   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xca2   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xca3   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xca4   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb1   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb2   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb3   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb4   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail line diode and main tail (16 diode widths)
-* the main tail runs close to triode at fast, so the line needs about 16 uA there
-xd   tail tail vss vss sky130_fd_pr__nfet_01v8 w=3  l=0.5 ad=0.87  as=0.87  pd=6.6  ps=6.6
-xt   tm   tailm vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.6 ps=96.6
+* main tail, 16 units on the held gate
+xt1    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt2    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt3    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt4    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt5    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt6    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt7    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt8    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt9    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt10   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt11   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt12   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt13   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt14   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt15   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt16   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* main tail gate filter, 20 kohm and 0.5 pF (10 ns)
-* The top plates drop some 0.3 V in common mode between TRK falling and
-* AMP rising, and the main tail's drain kicked the shared tail line
-* through its Cgd. The replica then left its gain for about 100 ns.
-xrtf tail tailm vss sky130_fd_pr__res_high_po w=0.5 l=30
-xctf tailm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* pi-load
+xrl1   vdd    vresp  vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrl2   vdd    vresn  vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrx1   vresp  cmm    vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrx2   cmm    vresn  vss  sky130_fd_pr__res_high_po w=1 l=36.0
 
-* pi-load, 6 kohm differential
-* 12 kohm to VDD would drop 0.75 V at the slow-corner pair current against the
-* 0.43 V that the CM loop leaves across it, so the CM sources always conduct
-xrl1 vdd vresp vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrl2 vdd vresn vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrx1 vresp cmm vss sky130_fd_pr__res_high_po w=0.5 l=17.66
-xrx2 cmm vresn vss sky130_fd_pr__res_high_po w=0.5 l=17.66
+* load capacitor, sets the noise bandwidth
+xcl    vresp  vresn  sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
-* common-mode current sources
-* wide, because at fast they carry 85 uA with only 0.2 V of headroom at full swing
-xp1  vresp cmg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xp2  vresn cmg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* common-mode sources on the held gate
+xpa1   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa2   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa3   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa4   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa5   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa6   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa7   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpa8   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb1   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb2   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb3   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb4   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb5   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb6   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb7   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb8   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ----------------------------------------------------------------------
+* Held bias lines
+* ----------------------------------------------------------------------
+
+xntailm tail   top    tailm  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptailm tail   topb   tailm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctailm tailm  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xncascm casc   top    cascm  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcascm casc   topb   cascm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccascm cascm  vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xncmgm cmg    top    cmgm   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcmgm cmg    topb   cmgm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ----------------------------------------------------------------------
 * Replica, half width, half current, double load
 * ----------------------------------------------------------------------
 
-xr1  rdn rip rtm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xr2  rdp rin rtm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xrc1 ron casc rdn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xrc2 rop casc rdp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xrt  rtm tail vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xra1   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xra2   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrb1   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrb2   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+xka1   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xka2   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb1   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb2   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tail line diode and replica tail
+xd     tail   tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs1    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs2    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs3    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs4    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs5    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs6    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs7    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs8    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, each leg two main units in series
-xrl3 vdd  rlp1 vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrl4 rlp1 rop  vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrl5 vdd  rln1 vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrl6 rln1 ron  vss sky130_fd_pr__res_high_po w=1 l=36.0
-xrx3 rop  rxp1 vss sky130_fd_pr__res_high_po w=0.5 l=17.66
-xrx4 rxp1 rcm  vss sky130_fd_pr__res_high_po w=0.5 l=17.66
-xrx5 rcm  rxn1 vss sky130_fd_pr__res_high_po w=0.5 l=17.66
-xrx6 rxn1 ron  vss sky130_fd_pr__res_high_po w=0.5 l=17.66
+xrl3   vdd    rlp1   vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrl4   rlp1   rop    vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrl5   vdd    rln1   vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrl6   rln1   ron    vss  sky130_fd_pr__res_high_po w=1 l=15.4
+xrx3   rop    rxp1   vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrx4   rxp1   rcm    vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrx5   rcm    rxn1   vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrx6   rxn1   ron    vss  sky130_fd_pr__res_high_po w=1 l=36.0
 
-xp3  rop cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xp4  ron cmg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xqa1   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa2   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa3   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa4   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb1   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb2   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb3   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb4   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .ends amp_core

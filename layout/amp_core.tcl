@@ -7,14 +7,17 @@
 # ----------------------------------------------------------------------
 # kind      generator           w      l
 set kinds {
-    tail     nfet_01v8          3      0.5
-    pair     nfet_01v8_lvt      2      0.5
-    cascode  nfet_01v8_lvt      5      0.25
+    tail     nfet_01v8          10     0.5
+    pair     nfet_01v8_lvt      2.5    0.5
+    cascode  nfet_01v8_lvt      10     0.25
     source   pfet_01v8          10     0.5
-    load     res_high_po_0p69   1      36
-    cross    res_high_po_0p69   0.5    17.66
-    filter   res_high_po_0p69   0.5    30
-    filtcap  cap_mim_m3_1       16     16
+    nswitch  nfet_01v8          1      0.15
+    pswitch  pfet_01v8          2      0.15
+    load     res_high_po_0p69   1      15.4
+    cross    res_high_po_0p69   1      36
+    tailcap  cap_mim_m3_1       22     22
+    holdcap  cap_mim_m3_1       16     16
+    loadcap  cap_mim_m3_1       10     10
 }
 
 # ----------------------------------------------------------------------
@@ -29,18 +32,23 @@ set rows {
     pair    vss  {d A B C A B D D B A C B A d}
                  {A {inp tm dn} B {inn tm dp} C {rip rtm rdn} D {rin rtm rdp} d {vss vss vss}}
     cascode vss  {d A B C A B D D B A C B A d}
-                 {A {casc dn vresn} B {casc dp vresp} C {casc rdn ron} D {casc rdp rop} d {vss vss vss}}
-    source  vdd  {d A B C A B D D B A C B A d}
-                 {A {cmg vdd vresp} B {cmg vdd vresn} C {cmg vdd rop} D {cmg vdd ron} d {vdd vdd vdd}}
+                 {A {cascm dn vresn} B {cascm dp vresp} C {casc rdn ron} D {casc rdp rop} d {vss vss vss}}
+    source  vdd  {d A B C A B D A B C A B D D B A C B A D B A C B A d}
+                 {A {cmgm vdd vresp} B {cmgm vdd vresn} C {cmg vdd rop} D {cmg vdd ron} d {vdd vdd vdd}}
     load    vss  {d P A N M B Q d}
                  {A {vdd vresp} B {vdd vresn} P {vdd rlp1} Q {rop rlp1} N {vdd rln1} M {ron rln1} d {vss vss}}
     cross   vss  {d P A N M B Q d}
                  {A {cmm vresp} B {cmm vresn} P {rxp1 rop} Q {rxp1 rcm} N {rxn1 rcm} M {rxn1 ron} d {vss vss}}
-    filter  vss  {F} {F {tail tailm}}
-    filtcap vss  {C} {C {tailm vss}}
+    loadcap vss  {L} {L {vresp vresn}}
+    nswitch vss  {T C G}
+                 {T {top tail tailm} C {top casc cascm} G {top cmg cmgm}}
+    pswitch vdd  {T C G}
+                 {T {topb tail tailm} C {topb casc cascm} G {topb cmg cmgm}}
+    tailcap vss  {T} {T {tailm vss}}
+    holdcap vss  {C G} {C {cascm vss} G {cmgm vss}}
 }
 
-set ports {inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd vss}
+set ports {inp inn vresp vresn rip rin rop ron rcm tail casc cmg top topb vdd vss}
 
 # outputs never run beside each other on a track or a column
 set outputs {vresp vresn rop ron}
