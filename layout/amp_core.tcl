@@ -62,6 +62,7 @@ set clear    1.2
 set column   1.2
 set left     -2.0
 
+# Magic's internal unit is 5 nm with this technology file
 proc um {x} { return [expr {round($x * 200.0)}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -102,7 +103,7 @@ proc via {cut x y} {
 }
 
 # places one generated device with its FIXED_BBOX corner at x y, and
-# returns its origin and size
+# returns its origin, its size and the offset of its left guard ring
 proc place {name x y generator args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$generator $name {*}$args
@@ -116,10 +117,20 @@ proc place {name x y generator args} {
 # Devices
 # ----------------------------------------------------------------------
 drc off
+units internal
 snap internal
 load amp_core
 
-# A stub runs from a terminal to its net's track: net x y side layer.
+# Each stub runs from a terminal to its net's track. A MIM plate's stub
+# also names the height where it steps from metal4 down to metal3, clear
+# of the capacitor's own metal3.
+#
+# The offsets below were read from the kit generators' output. A MOS
+# gate contact sits 0.51 um below the top of the device box, and its
+# source and drain strips 0.145 um outside the gate edges. Resistor bars
+# repeat at w + 0.48 um, with end contacts centred l/2 + 1 um from the
+# middle of the bar. A MIM's bottom-plate strip is centred w/2 + 0.67 um
+# right of the generator's origin, which lies inside the top plate.
 set stubs {}
 set y 0.0
 
