@@ -7,7 +7,8 @@ Hebline tracking bench, near-Nyquist tone held by the sampling array
 
 * Bin 15 of 32 conversions at 10 MS/s is the coherent tone nearest
 * 4.9 MHz. Its third harmonic folds to bin 13, clear of the fundamental.
-.param fs=10e6 bin=15 conversions=32 warmup=2
+* Two warm-up conversions come first, so the record holds 34.
+.param fs=10e6 bin=15 conversions=32
 .param fin={bin*fs/conversions}
 .param swing={vref*pow(10, -1/20)}
 
