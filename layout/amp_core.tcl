@@ -8,14 +8,13 @@
 # kind      generator           w      l
 set kinds {
     tail     nfet_01v8          10     0.5
-    pair     nfet_01v8_lvt      2.5    0.5
+    pair     nfet_01v8_lvt      3.5    0.5
     cascode  nfet_01v8_lvt      10     0.25
     source   pfet_01v8          10     0.5
     nswitch  nfet_01v8          1      0.15
     pswitch  pfet_01v8          2      0.15
     load     res_high_po_0p69   1      15.4
     cross    res_high_po_0p69   1      36
-    tailcap  cap_mim_m3_1       22     22
     holdcap  cap_mim_m3_1       16     16
     loadcap  cap_mim_m3_1       10     10
 }
@@ -44,8 +43,7 @@ set rows {
                  {T {top tail tailm} C {top casc cascm} G {top cmg cmgm}}
     pswitch vdd  {T C G}
                  {T {topb tail tailm} C {topb casc cascm} G {topb cmg cmgm}}
-    tailcap vss  {T} {T {tailm vss}}
-    holdcap vss  {C G} {C {cascm vss} G {cmgm vss}}
+    holdcap vss  {T C G} {T {tailm vss} C {cascm vss} G {cmgm vss}}
 }
 
 set ports {inp inn vresp vresn rip rin rop ron rcm tail casc cmg top topb vdd vss}
