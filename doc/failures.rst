@@ -152,7 +152,8 @@ schematic. Each entry gives what was seen, the cause and the fix.
        input is low.
      - Not in the input switches. A run with the top-plate switches as low-threshold PMOS
        (W = 120 um, L = 0.35 um) in a scratch copy gave 0.3 mV of top-plate error and
-       -59.3 dBc. The row stays missed at slow.
+       -59.3 dBc. With the four-finger 48 um PMOS top-plate switch the slow figure is
+       -22.6 dBc. The row stays missed at slow.
    * - sample_array (tracking bench)
      - Attempt 1 at the slow HD3: input switches widened from 20 to 40 um left -25.5 dBc.
      - The top-plate error comes from the top-plate switch, so the input switches cannot
