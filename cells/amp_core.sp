@@ -9,14 +9,14 @@
 
 * input pair, 4 units a side
 * lvt keeps the tail drain off the rail at fast
-xma1   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xma2   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xma3   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xma4   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmb1   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmb2   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmb3   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmb4   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xma1   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xma2   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xma3   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xma4   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmb1   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmb2   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmb3   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmb4   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * cascodes
 xca1   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,13 +47,13 @@ xt15   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 xt16   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pi-load
-xrl1   vdd    vresp  vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrl2   vdd    vresn  vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrx1   vresp  cmm    vss  sky130_fd_pr__res_high_po w=1 l=36.0
-xrx2   cmm    vresn  vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrl1   vdd    vresp  vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrl2   vdd    vresn  vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrx1   vresp  cmm    vss  sky130_fd_pr__res_high_po w=1 l=32.4
+xrx2   cmm    vresn  vss  sky130_fd_pr__res_high_po w=1 l=32.4
 
 * load capacitor, sets the noise bandwidth
-xcl    vresp  vresn  sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xcl    vresp  vresn  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * common-mode sources on the held gate
 xpa1   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -91,10 +91,10 @@ xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Replica, half width, half current, double load
 * ----------------------------------------------------------------------
 
-xra1   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xra2   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xrb1   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xrb2   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xra1   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xra2   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xrb1   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xrb2   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 xka1   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xka2   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -113,14 +113,14 @@ xs7    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 xs8    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, each leg two main units in series
-xrl3   vdd    rlp1   vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrl4   rlp1   rop    vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrl5   vdd    rln1   vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrl6   rln1   ron    vss  sky130_fd_pr__res_high_po w=1 l=15.4
-xrx3   rop    rxp1   vss  sky130_fd_pr__res_high_po w=1 l=36.0
-xrx4   rxp1   rcm    vss  sky130_fd_pr__res_high_po w=1 l=36.0
-xrx5   rcm    rxn1   vss  sky130_fd_pr__res_high_po w=1 l=36.0
-xrx6   rxn1   ron    vss  sky130_fd_pr__res_high_po w=1 l=36.0
+xrl3   vdd    rlp1   vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrl4   rlp1   rop    vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrl5   vdd    rln1   vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrl6   rln1   ron    vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrx3   rop    rxp1   vss  sky130_fd_pr__res_high_po w=1 l=32.4
+xrx4   rxp1   rcm    vss  sky130_fd_pr__res_high_po w=1 l=32.4
+xrx5   rcm    rxn1   vss  sky130_fd_pr__res_high_po w=1 l=32.4
+xrx6   rxn1   ron    vss  sky130_fd_pr__res_high_po w=1 l=32.4
 
 xqa1   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqa2   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

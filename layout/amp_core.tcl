@@ -8,15 +8,15 @@
 # kind      generator           w      l
 set kinds {
     tail     nfet_01v8          10     0.5
-    pair     nfet_01v8_lvt      3.5    0.5
+    pair     nfet_01v8_lvt      2.8    0.35
     cascode  nfet_01v8_lvt      10     0.25
     source   pfet_01v8          10     0.5
     nswitch  nfet_01v8          1      0.15
     pswitch  pfet_01v8          2      0.15
-    load     res_high_po_0p69   1      15.4
-    cross    res_high_po_0p69   1      36
+    load     res_high_po_0p69   1      13.7
+    cross    res_high_po_0p69   1      32.4
     holdcap  cap_mim_m3_1       16     16
-    loadcap  cap_mim_m3_1       10     10
+    loadcap  cap_mim_m3_1       8.5    8.5
 }
 
 # ----------------------------------------------------------------------
