@@ -8,7 +8,9 @@
 * ----------------------------------------------------------------------
 
 * input pair, 4 units a side
-* lvt keeps the tail drain off the rail at fast
+* lvt keeps the tail drain off the rail at fast. W/L 32 a side keeps the
+* overdrive below 0.3 V at fast, where more would need a current the tail
+* cannot carry, and L = 0.35 um holds the top-plate load near 70 fF.
 xma1   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xma2   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xma3   dn     inp    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
@@ -18,7 +20,7 @@ xmb2   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.8
 xmb3   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmb4   dp     inn    tm     vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
-* cascodes
+* cascodes, wide for a low drain on the pair at every corner
 xca1   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xca2   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xca3   vresn  cascm  dn     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -29,6 +31,7 @@ xcb3   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 
 xcb4   vresp  cascm  dp     vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * main tail, 16 units on the held gate
+* W = 10 um keeps the tail out of triode at the fast-corner current
 xt1    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xt2    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xt3    tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -46,16 +49,20 @@ xt14   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 xt15   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xt16   tm     tailm  vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* pi-load
+* pi-load, about 4.8 kohm to VDD and 2 x 10.9 kohm across
+* At slow the loads to VDD alone would drop more than the 0.45 V that the
+* CM loop leaves across them, so the CM sources always conduct.
 xrl1   vdd    vresp  vss  sky130_fd_pr__res_high_po w=1 l=13.7
 xrl2   vdd    vresn  vss  sky130_fd_pr__res_high_po w=1 l=13.7
 xrx1   vresp  cmm    vss  sky130_fd_pr__res_high_po w=1 l=32.4
 xrx2   cmm    vresn  vss  sky130_fd_pr__res_high_po w=1 l=32.4
 
-* load capacitor, sets the noise bandwidth
+* load capacitor, about 150 fF across the outputs
+* It sets the noise bandwidth and, with the loads, the output time constant.
 xcl    vresp  vresn  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * common-mode sources on the held gate
+* wide, for 0.2 V of headroom at full swing and the fast-corner current
 xpa1   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpa2   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpa3   vresp  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -76,6 +83,12 @@ xpb8   vresn  cmgm   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 * ----------------------------------------------------------------------
 * Held bias lines
 * ----------------------------------------------------------------------
+* The top plates fall some 0.3 V in common mode between TRK falling and
+* AMP rising, which takes the main tail into triode and kicks every gate
+* on the pair's nodes. The main tail, cascode and CM-source gates are
+* therefore sampled while the array tracks and held while it amplifies.
+* Their kicks then reach none of the replica's lines, and charge
+* conservation returns them as soon as the plates come back.
 
 xntailm tail   top    tailm  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptailm tail   topb   tailm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,7 +98,7 @@ xpcascm casc   topb   cascm  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xccascm cascm  vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xncmgm cmg    top    cmgm   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcmgm cmg    topb   cmgm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------
 * Replica, half width, half current, double load

@@ -16,6 +16,7 @@ set kinds {
     load     res_high_po_0p69   1      13.7
     cross    res_high_po_0p69   1      32.4
     holdcap  cap_mim_m3_1       16     16
+    cmgcap   cap_mim_m3_1       10     10
     loadcap  cap_mim_m3_1       8.5    8.5
 }
 
@@ -43,7 +44,8 @@ set rows {
                  {T {top tail tailm} C {top casc cascm} G {top cmg cmgm}}
     pswitch vdd  {T C G}
                  {T {topb tail tailm} C {topb casc cascm} G {topb cmg cmgm}}
-    holdcap vss  {T C G} {T {tailm vss} C {cascm vss} G {cmgm vss}}
+    holdcap vss  {T C} {T {tailm vss} C {cascm vss}}
+    cmgcap  vss  {G} {G {cmgm vss}}
 }
 
 set ports {inp inn vresp vresn rip rin rop ron rcm tail casc cmg top topb vdd vss}
