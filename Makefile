@@ -14,7 +14,7 @@ STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake nyquist)
 CROSSINGS := slow_hot,fast_low,slow_low_rc,fast_high_rc
 CROSSING_BENCHES := settle loops startup threshold tracking stage
 
-.PHONY: all setup stage test unit signoff pending stimulus lock plots crossings clean
+.PHONY: all setup stage layout layout-plot test unit signoff pending stimulus lock plots crossings clean
 
 all: test
 
@@ -54,6 +54,23 @@ plots: setup
 	$(BIN)/python doc/plots.py
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# always redrawn, because it takes a second and a planted fault edits the script
+layout:
+	@mkdir -p build
+	@rm -f build/amp_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp_core.tcl </dev/null >build/amp_core.magic.log 2>&1 \
+	    || { tail -20 build/amp_core.magic.log; exit 1; }
+	@! grep -a "^Error" build/amp_core.magic.log
+	@test -s build/amp_core.gds || { echo "build/amp_core.gds was not written"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 test: unit signoff pending
@@ -61,7 +78,7 @@ test: unit signoff pending
 unit: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -100,11 +100,6 @@ xncmgm cmg    top    cmgm   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xpcmgm cmg    topb   cmgm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire loads (estimate)
-cwp    vresp  vss 20f
-cwn    vresn  vss 20f
-cwt    tm     vss 10f
-
 * ----------------------------------------------------------------------
 * Replica, half width, half current, double load
 * ----------------------------------------------------------------------
@@ -149,7 +144,4 @@ xqb2   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 xqb3   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqb4   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire loads (estimate)
-cwrp   rop    vss 10f
-cwrn   ron    vss 10f
 .ends amp_core

@@ -191,3 +191,55 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Driver narrowed to W = 2.5 um, so y runs near 0.2 to 0.3 V, and the Miller
        capacitor cut to 72 fF to keep the crossover above 3 MHz. Wake 0.59, 0.69 and
        0.69 us at tt, slow and fast.
+   * - amp_core (layout)
+     - LVS refused the first drawn core: the replica tail was W = 18 um against 24 um.
+     - The tail row's pattern held six replica units instead of eight.
+     - Pattern rewritten as two mirrored halves of eight main and four replica units each
+       around the diode.
+   * - amp_core (layout)
+     - Metal3 minimum area errors in both DRC decks.
+     - Columns of nets with a single track, and the MIM drops that landed on their own
+       track, were no more than a via pad.
+     - Columns extended 0.5 um past their end tracks, and the MIM drop moved 2 um below
+       the capacitor.
+   * - amp_core (layout)
+     - Settling on the extracted core of 40.4 ns at tt, against 32.6 ns on the schematic.
+     - Tracks in name order put vresp beside vresn and rop beside vresn at 0.8 um pitch.
+       vresp and vresn carried 53 and 58 fF, with 15 fF between them.
+     - No two outputs share a neighbouring track or column, and the track pitch is 1.2 um.
+       The outputs carry 44 and 47 fF and the extracted core settles in 34.4 ns at tt.
+   * - sample_array (tracking bench)
+     - HD3 of the held tone of -25.5 dBc at slow, against -85.4 dBc at tt and -78.7 dBc at
+       fast.
+     - The PMOS-only top-plate switch barely conducts at slow with its source on VCMI, so
+       the top plates follow the input by up to 96 mV while tracking, most when their own
+       input is low.
+     - Not in the input switches. A run with the top-plate switches as low-threshold PMOS
+       (W = 120 um, L = 0.35 um) in a scratch copy gave 0.3 mV of top-plate error and
+       -59.3 dBc. With the four-finger 48 um PMOS top-plate switch the slow figure is
+       -22.6 dBc. The row stays missed at slow.
+   * - sample_array (tracking bench)
+     - Attempt 1 at the slow HD3: input switches widened from 20 to 40 um left -25.5 dBc.
+     - The top-plate error comes from the top-plate switch, so the input switches cannot
+       remove it.
+     - Kept for attempt 3. In a scratch copy with low-threshold top-plate switches
+       (W = 120 um, L = 0.35 um), 40 um input switches gave -63.9 dBc against -59.3 dBc
+       at 20 um.
+   * - sample_array (tracking bench)
+     - Attempt 2 at the slow HD3: only the PMOS input switches widened to 40 um, with the
+       same scratch top-plate switches, gave -62.0 dBc.
+     - Both halves of each input switch vary with the signal at slow.
+     - Not kept. A scratch top-plate switch of W = 240 um gave -48.2 dBc, because its
+       larger channel charge splits between VCMI and plates whose impedance moves with
+       the signal.
+   * - sample_array (tracking bench)
+     - Attempt 3 at the slow HD3: input switches at 40 um, well-follow switches at 4 um
+       and well loads of 80 fF. -25.5 dBc at slow with the present top-plate switch,
+       -90.8 dBc at tt and -78.4 dBc at fast.
+     - The well follows a 4.9 MHz input only if its switch grows with its load.
+     - Not kept. With low-threshold top-plate switches of W = 60 um, L = 0.35 um in a
+       scratch copy the slow figure is -69.7 dBc (-65.0 dBc with 20 um input switches),
+       but the settle bench on the schematic at tt went from 32.5 to 36.1 ns (34.8 ns with
+       the well-reset switches at 2 um), because the wells and the larger bottom-plate
+       junctions are kicked when the plates go to the references. The input switches stay
+       at 20 um and the row stays missed at slow until the top-plate switch conducts there.
