@@ -52,7 +52,7 @@ xarray VINP VINN VREFP VREFN vcmi topp topn top topb trk trkb amp ampb
 +      up4 up4b dn4 dn4b up5 up5b dn5 dn5b up6 up6b dn6 dn6b
 +      tup tupb tdn tdnb VDD 0 sample_array
 
-xamp  topp topn VRESP VRESN rip rin rop ron rcm tail casc cmg VDD 0 amp_core
+xamp  topp topn VRESP VRESN rip rin rop ron rcm tail casc cmg top topb VDD 0 amp_core
 xgota rop ron tgtp tgtn tail nb pb pcas EN enb VDD 0 gain_ota
 xcma  rcm vcmo cmg nb pb pcas EN VDD 0 cm_amp
 xbias EN enb nb pb pcas casc vcmo VDD 0 bias
