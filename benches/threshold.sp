@@ -4,13 +4,16 @@ Hebline threshold bench: ladder and six comparators
 * ----------------------------------------------------------------------
 
 .option num_threads=1
+.param cm_offset = 0
+.param window    = 0.032
 
 * ----------------------------------------------------------------------
 * Supplies, reference and digital inputs
 * ----------------------------------------------------------------------
 VDD    vdd     0      {vdd}
 VHALF  half    0      {vdd/2}
-VCM    cm      0      {vcm}
+VWIN   win     0      {window}
+VCM    cm      0      {vcm + cm_offset}
 VRP    refp_s  0      {vcm + vref/2}
 VRN    refn_s  0      {vcm - vref/2}
 RRP    refp_s  VREFP  10
@@ -27,10 +30,10 @@ RT1    t1_s    TRIM1  50
 RT2    t2_s    TRIM2  50
 RT3    t3_s    TRIM3  50
 
-* STRB high 50 ns of 100 ns, AMP rises 3.5 ns after it
-VSTRB  strb_s  0      pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
+* One strobe a run, 1 ns after a long reset. AMP rises 3.5 ns after it.
+VSTRB  strb_s  0      pulse(0 {vdd} 1n 0.5n 0.5n 49.5n 100n)
 RSTRB  strb_s  STRB   50
-VAMP   amp_s   0      pulse(0 {vdd} 13.5n 0.5n 0.5n 46n 100n)
+VAMP   amp_s   0      pulse(0 {vdd} 4.5n 0.5n 0.5n 46n 100n)
 RAMP   amp_s   AMP    50
 
 * ----------------------------------------------------------------------
@@ -43,18 +46,18 @@ XLAD   VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 L15 L25 L35 L45 L55 L65
 * Comparators, each with its own input
 * ----------------------------------------------------------------------
 * The search sets every input source with alter.
-VP1    ip1_s   0      {vcm}
-VN1    in1_s   0      {vcm}
-VP2    ip2_s   0      {vcm}
-VN2    in2_s   0      {vcm}
-VP3    ip3_s   0      {vcm}
-VN3    in3_s   0      {vcm}
-VP4    ip4_s   0      {vcm}
-VN4    in4_s   0      {vcm}
-VP5    ip5_s   0      {vcm}
-VN5    in5_s   0      {vcm}
-VP6    ip6_s   0      {vcm}
-VN6    in6_s   0      {vcm}
+VP1    ip1_s   0      {vcm + cm_offset}
+VN1    in1_s   0      {vcm + cm_offset}
+VP2    ip2_s   0      {vcm + cm_offset}
+VN2    in2_s   0      {vcm + cm_offset}
+VP3    ip3_s   0      {vcm + cm_offset}
+VN3    in3_s   0      {vcm + cm_offset}
+VP4    ip4_s   0      {vcm + cm_offset}
+VN4    in4_s   0      {vcm + cm_offset}
+VP5    ip5_s   0      {vcm + cm_offset}
+VN5    in5_s   0      {vcm + cm_offset}
+VP6    ip6_s   0      {vcm + cm_offset}
+VN6    in6_s   0      {vcm + cm_offset}
 RP1    ip1_s   IP1    50
 RN1    in1_s   IN1    50
 RP2    ip2_s   IP2    50
@@ -68,12 +71,12 @@ RN5    in5_s   IN5    50
 RP6    ip6_s   IP6    50
 RN6    in6_s   IN6    50
 
-XC1    IP1 IN1 L15 L65 STRB AMP OUT1 vdd 0 comparator
-XC2    IP2 IN2 L25 L55 STRB AMP OUT2 vdd 0 comparator
-XC3    IP3 IN3 L35 L45 STRB AMP OUT3 vdd 0 comparator
-XC4    IP4 IN4 L45 L35 STRB AMP OUT4 vdd 0 comparator
-XC5    IP5 IN5 L55 L25 STRB AMP OUT5 vdd 0 comparator
-XC6    IP6 IN6 L65 L15 STRB AMP OUT6 vdd 0 comparator
+XC1    IP1 IN1 L15 L65 STRB AMP EN OUT1 vdd 0 comparator
+XC2    IP2 IN2 L25 L55 STRB AMP EN OUT2 vdd 0 comparator
+XC3    IP3 IN3 L35 L45 STRB AMP EN OUT3 vdd 0 comparator
+XC4    IP4 IN4 L45 L35 STRB AMP EN OUT4 vdd 0 comparator
+XC5    IP5 IN5 L55 L25 STRB AMP EN OUT5 vdd 0 comparator
+XC6    IP6 IN6 L65 L15 STRB AMP EN OUT6 vdd 0 comparator
 
 * clock generator input and wiring, estimate
 COUT1  OUT1    0      10f
@@ -86,12 +89,12 @@ COUT6  OUT6    0      10f
 * ----------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------
-* Runs 0 and 1 check the window ends, runs 2 to 9 halve the +/-45 mV
-* window for all six comparators at once (0.35 mV), and run 10 measures
-* the decision time 1 mV past each threshold. A run covers two strobes
-* and reads the decision of the second one at 118 ns. Every input and
-* decision goes to threshold_search.txt, from which measure.threshold
-* takes the thresholds.
+* The runs halve the +/-32 mV window for all six comparators at once
+* until it is 0.5 mV or less (seven runs). The last run tests the window
+* end that a comparator has not left, and elsewhere sits 1 to 1.5 mV past
+* the threshold for the decision time. Each run reads the decision 5 ns
+* after its one strobe. Every input and decision goes to
+* threshold_search.txt, from which measure.threshold takes the thresholds.
 .control
 set num_threads=1
 let thr = vector(6)
@@ -101,33 +104,33 @@ let thr[2] = -0.0625
 let thr[3] = 0.0625
 let thr[4] = 0.1875
 let thr[5] = 0.3125
-let lo = vector(6)*0 - 0.045
-let hi = vector(6)*0 + 0.045
-let x = vector(6)*0
 let dec = vector(6)*0
 let tds = vector(6)*0
+let s = 0
 let vc = 0
 let vh = 0
-let s = 0
+let w = 0
 
 echo "comparator input_mv decision" > threshold_search.txt
 
 op
 let vc = v(cm)
 let vh = v(half)
+let w = v(win)
 destroy all
 
+let lo = vector(6)*0 - w
+let hi = vector(6)*0 + w
+let x = vector(6)*0
+let steps = ceil(ln(2*w/0.0005)/ln(2) - 1e-9)
+
 let run = 0
-while run < 11
+while run <= steps
   let x = (lo + hi)/2
-  if run eq 0
-    let x = lo
-  end
-  if run eq 1
-    let x = hi
-  end
-  if run eq 10
-    let x = hi + 0.001
+  if run eq steps
+    let top = hi ge w
+    let bottom = lo le -w
+    let x = top*w + bottom*(0 - w) + (1 - top)*(1 - bottom)*(hi + 0.001)
   end
   let vp = vc + (thr + x)/2
   let vn = vc - (thr + x)/2
@@ -155,7 +158,7 @@ while run < 11
   alter vp6 dc = $&s
   let s = vn[5]
   alter vn6 dc = $&s
-  tran 0.5n 118n
+  tran 0.1n 5n
 
   let k = length(time) - 1
   let dec[0] = v(out1)[k] gt vh
@@ -172,32 +175,46 @@ while run < 11
     echo "$&cn $&xc $&dc" >> threshold_search.txt
     let c = c + 1
   end
-  if run ge 2
-    if run lt 10
-      let hi = dec*x + (1 - dec)*hi
-      let lo = dec*lo + (1 - dec)*x
-    end
+  if run lt steps
+    let hi = dec*x + (1 - dec)*hi
+    let lo = dec*lo + (1 - dec)*x
   end
-  if run eq 10
-    meas tran td1 trig v(strb) val=$&vh rise=2 targ v(out1) val=$&vh td=110n rise=1
-    meas tran td2 trig v(strb) val=$&vh rise=2 targ v(out2) val=$&vh td=110n rise=1
-    meas tran td3 trig v(strb) val=$&vh rise=2 targ v(out3) val=$&vh td=110n rise=1
-    meas tran td4 trig v(strb) val=$&vh rise=2 targ v(out4) val=$&vh td=110n rise=1
-    meas tran td5 trig v(strb) val=$&vh rise=2 targ v(out5) val=$&vh td=110n rise=1
-    meas tran td6 trig v(strb) val=$&vh rise=2 targ v(out6) val=$&vh td=110n rise=1
-    let tds[0] = td1
-    let tds[1] = td2
-    let tds[2] = td3
-    let tds[3] = td4
-    let tds[4] = td5
-    let tds[5] = td6
+
+  * decision time of each comparator that decided high in the last run
+  if run eq steps
+    if dec[0]
+      meas tran td1 trig v(strb) val=$&vh rise=1 targ v(out1) val=$&vh td=1n rise=1
+      let tds[0] = td1
+    end
+    if dec[1]
+      meas tran td2 trig v(strb) val=$&vh rise=1 targ v(out2) val=$&vh td=1n rise=1
+      let tds[1] = td2
+    end
+    if dec[2]
+      meas tran td3 trig v(strb) val=$&vh rise=1 targ v(out3) val=$&vh td=1n rise=1
+      let tds[2] = td3
+    end
+    if dec[3]
+      meas tran td4 trig v(strb) val=$&vh rise=1 targ v(out4) val=$&vh td=1n rise=1
+      let tds[3] = td4
+    end
+    if dec[4]
+      meas tran td5 trig v(strb) val=$&vh rise=1 targ v(out5) val=$&vh td=1n rise=1
+      let tds[4] = td5
+    end
+    if dec[5]
+      meas tran td6 trig v(strb) val=$&vh rise=1 targ v(out6) val=$&vh td=1n rise=1
+      let tds[5] = td6
+    end
   end
   destroy all
   let run = run + 1
 end
 
-let decision_ns = 1e9*vecmax(tds)
-print decision_ns
+if vecmax(tds) gt 0
+  let decision_ns = 1e9*vecmax(tds)
+  print decision_ns
+end
 .endc
 
 .end

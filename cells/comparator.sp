@@ -2,7 +2,7 @@
 * comparator.sp   StrongARM comparator with two input pairs, SR latch
 * ----------------------------------------------------------------------
 
-.subckt comparator INP INN REFP REFN STRB AMP OUT VDD VSS
+.subckt comparator INP INN REFP REFN STRB AMP EN OUT VDD VSS
 
 * ----------------------------------------------------------------------
 * Strobe buffer
@@ -16,22 +16,53 @@ XMB2N  CK    CKB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0
 XMB2P  CK    CKB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
+* Tail bias
+* ----------------------------------------------------------------------
+* A long PMOS sets about 0.7 uA into the diode, which each tail source
+* mirrors to about 30 uA at tt. EN low opens the PMOS and grounds VB, so
+* the bias and the keep-alive sources draw nothing in power-down.
+XME1N  ENB   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XME1P  ENB   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBP   VB    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD   VB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBO   VB    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* holds VB against the step of the tail sources at the strobe
+XCB    VB    VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ----------------------------------------------------------------------
 * StrongARM core
 * ----------------------------------------------------------------------
-* Pair A weighs INP against REFP, pair B weighs INN against REFN, and each
-* pair has its own tail, so at the threshold both pairs sit balanced at
-* their own common mode. XP collects INP and REFN, so XP and OA fall first
-* when (INP - REFP) > (INN - REFN).
+* Pair A weighs INP against REFP, pair B weighs INN against REFN. At the
+* threshold each pair holds the input common-mode offset across its own
+* gates, and the two pairs cancel only while their transfers are equal,
+* so each pair has its own tail source below its clock switch rather
+* than a switch whose current follows the pair's common mode.
+* XP collects INP and REFN, so XP and OA fall first when
+* (INP - REFP) > (INN - REFN).
 
-* input pairs, 3.4 mV*um / sqrt(2.1 um2) = 2.3 mV a device
-XM1    XP    INP   SA    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2    XN    REFP  SA    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM3    XN    INN   SB    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4    XP    REFN  SB    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Low-threshold pairs with their wells tied to their sources (isolated
+* p-well): the low pair of an outer comparator has its gates near 0.74 V
+* at the bottom of the common-mode range, which leaves some 0.1 V for
+* the tail source at slow. The tie also gives both pairs the same body
+* bias. 5.5 mV*um / sqrt(9 um2) = 1.8 mV a device
+XM1    XP    INP   SA    SA   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2    XN    REFP  SA    SA   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM3    XN    INN   SB    SB   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM4    XP    REFN  SB    SB   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* tails
-XMTA   SA    CK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMTB   SB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tail sources and their clock switches
+XMIA   SA    VB    TA    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMIB   SB    VB    TB    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTA   TA    CK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB   TB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Keep-alive sources hold each pair source near its operating point
+* during reset. Without them the sources float up by a threshold, and
+* the tail spends the first nanosecond pulling them down by an amount
+* that depends on the common mode.
+XMKA   SA    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKB   SB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled pair
 XM5    OA    OB    XP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58

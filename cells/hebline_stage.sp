@@ -11,12 +11,12 @@
 xladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 l15 l25 l35 l45 l55 l65
 +       vcmi rip rin tgtp tgtn VDD VSS ladder
 
-xcmp1 VINP VINN l15 l65 strb amp THERM1 VDD VSS comparator
-xcmp2 VINP VINN l25 l55 strb amp THERM2 VDD VSS comparator
-xcmp3 VINP VINN l35 l45 strb amp THERM3 VDD VSS comparator
-xcmp4 VINP VINN l45 l35 strb amp THERM4 VDD VSS comparator
-xcmp5 VINP VINN l55 l25 strb amp THERM5 VDD VSS comparator
-xcmp6 VINP VINN l65 l15 strb amp THERM6 VDD VSS comparator
+xcmp1 VINP VINN l15 l65 strb amp EN THERM1 VDD VSS comparator
+xcmp2 VINP VINN l25 l55 strb amp EN THERM2 VDD VSS comparator
+xcmp3 VINP VINN l35 l45 strb amp EN THERM3 VDD VSS comparator
+xcmp4 VINP VINN l45 l35 strb amp EN THERM4 VDD VSS comparator
+xcmp5 VINP VINN l55 l25 strb amp EN THERM5 VDD VSS comparator
+xcmp6 VINP VINN l65 l15 strb amp EN THERM6 VDD VSS comparator
 
 * ----------------------------------------------------------------------
 * Phases and switch drivers

@@ -9,7 +9,6 @@ import numpy as np
 from .waves import MeasureError, entry, report, run_dir
 
 COMPARATORS = 6
-WINDOW_MV = 45.0
 
 
 def read_search(path):
@@ -39,9 +38,10 @@ def threshold_errors(rows):
     """Signed threshold error of each comparator, in mV from its nominal threshold.
 
     The threshold lies between the highest input decided low and the lowest decided
-    high. A comparator that decides the same way over the whole search window gets the
-    window edge, a lower bound on its error. A high decision below a low one cannot
-    come from a comparator that resets each cycle, so it is an error.
+    high. A comparator that decides the same way at every input, the window ends
+    included, gets the farthest input tried, a lower bound on its error. A high
+    decision below a low one cannot come from a comparator that resets each cycle, so
+    it is an error.
     """
     errors = []
     for comparator in range(1, COMPARATORS + 1):
@@ -51,9 +51,9 @@ def threshold_errors(rows):
         lows = [input_mv for input_mv, decision in mine if decision == 0]
         highs = [input_mv for input_mv, decision in mine if decision == 1]
         if not lows:
-            errors.append(-WINDOW_MV)
+            errors.append(min(highs))
         elif not highs:
-            errors.append(WINDOW_MV)
+            errors.append(max(lows))
         elif max(lows) > min(highs):
             raise MeasureError(f"comparator {comparator} decided high at {min(highs):.2f} mV "
                                f"and low at {max(lows):.2f} mV")

@@ -26,6 +26,25 @@ def bisection(true_mv, runs=10, window=45.0, inverted=False):
     return rows
 
 
+def search(true_mv, window=32.0, resolution=0.5):
+    """The bench's search as it runs now: bisection, then one run at the window end
+    that a comparator never left, or 1 mV above its bracket elsewhere."""
+    true_mv = np.asarray(true_mv, dtype=float)
+    rows = []
+    low = np.full(len(true_mv), -window)
+    high = np.full(len(true_mv), window)
+    while (high - low).max() > resolution:
+        x = (low + high) / 2
+        decision = (x > true_mv).astype(int)
+        rows += [(k + 1, float(x[k]), int(decision[k])) for k in range(len(true_mv))]
+        high = np.where(decision == 1, x, high)
+        low = np.where(decision == 1, low, x)
+    x = np.where(high >= window, window, np.where(low <= -window, -window, high + 1.0))
+    decision = (x > true_mv).astype(int)
+    rows += [(k + 1, float(x[k]), int(decision[k])) for k in range(len(true_mv))]
+    return rows
+
+
 def write_search(path, rows):
     lines = ["comparator input_mv decision"] + [f"{k} {x} {d}" for k, x, d in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -78,3 +97,27 @@ def test_missing_comparator_fails():
     rows = [row for row in bisection([0.0] * 6) if row[0] != 4]
     with pytest.raises(MeasureError, match="comparator 4"):
         threshold_errors(rows)
+
+
+def test_search_finds_thresholds_within_half_a_step():
+    true = [-12.3, 3.1, 0.0, 7.6, -30.2, 20.4]
+    assert threshold_errors(search(true)) == pytest.approx(true, abs=0.25)
+
+
+def test_search_runs_seven_steps_and_one_check():
+    assert len(search([0.0] * 6)) == 8 * 6
+
+
+def test_search_near_and_beyond_the_window_ends():
+    errors = threshold_errors(search([31.9, -31.9, 40.0, -40.0, 0.0, 0.0]))
+    assert errors[0] == pytest.approx(31.9, abs=0.25)
+    assert errors[1] == pytest.approx(-31.9, abs=0.25)
+    assert errors[2] == 32.0
+    assert errors[3] == -32.0
+
+
+def test_search_worst_in_both_orders():
+    first = np.abs(threshold_errors(search([-25.0, 5.0, 1.0, 2.0, 3.0, 4.0]))).max()
+    second = np.abs(threshold_errors(search([4.0, 3.0, 2.0, 1.0, 5.0, -25.0]))).max()
+    assert first == pytest.approx(25.0, abs=0.25)
+    assert second == pytest.approx(25.0, abs=0.25)
