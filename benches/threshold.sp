@@ -5,7 +5,7 @@ Hebline threshold bench: ladder and six comparators
 
 .option num_threads=1
 .param cm_offset = 0
-.param window    = 0.032
+.param window    = 0.016
 
 * ----------------------------------------------------------------------
 * Supplies, reference and digital inputs
@@ -78,6 +78,11 @@ XC4    IP4 IN4 L45 L35 STRB AMP EN OUT4 vdd 0 comparator
 XC5    IP5 IN5 L55 L25 STRB AMP EN OUT5 vdd 0 comparator
 XC6    IP6 IN6 L65 L15 STRB AMP EN OUT6 vdd 0 comparator
 
+* Start each output latch reset, so that an operating point left
+* metastable cannot cross the decision-time threshold at the strobe.
+.nodeset v(xc1.q)=0 v(xc1.qb)=1.8 v(xc2.q)=0 v(xc2.qb)=1.8 v(xc3.q)=0 v(xc3.qb)=1.8
+.nodeset v(xc4.q)=0 v(xc4.qb)=1.8 v(xc5.q)=0 v(xc5.qb)=1.8 v(xc6.q)=0 v(xc6.qb)=1.8
+
 * clock generator input and wiring, estimate
 COUT1  OUT1    0      10f
 COUT2  OUT2    0      10f
@@ -89,11 +94,11 @@ COUT6  OUT6    0      10f
 * ----------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------
-* The runs halve the +/-32 mV window for all six comparators at once
-* until it is 0.5 mV or less (seven runs). The last run tests the window
+* The runs halve the +/-16 mV window for all six comparators at once
+* until it is 0.5 mV or less (six runs). The last run tests the window
 * end that a comparator has not left, and elsewhere sits 1 to 1.5 mV past
-* the threshold for the decision time. Each run reads the decision 5 ns
-* after its one strobe. Every input and decision goes to
+* the threshold for the decision time. Each run reads the decisions 3.5 ns
+* after its one strobe, as AMP rises. Every input and decision goes to
 * threshold_search.txt, from which measure.threshold takes the thresholds.
 .control
 set num_threads=1
@@ -158,7 +163,7 @@ while run <= steps
   alter vp6 dc = $&s
   let s = vn[5]
   alter vn6 dc = $&s
-  tran 0.1n 5n
+  tran 0.1n 4.5n 0 0.25n
 
   let k = length(time) - 1
   let dec[0] = v(out1)[k] gt vh

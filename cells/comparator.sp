@@ -24,7 +24,7 @@ XMB2P  CK    CKB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0
 XME1N  ENB   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XME1P  ENB   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBP   VB    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBD   VB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD   VB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBO   VB    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * holds VB against the step of the tail sources at the strobe
@@ -61,8 +61,8 @@ XMTB   TB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1
 * during reset. Without them the sources float up by a threshold, and
 * the tail spends the first nanosecond pulling them down by an amount
 * that depends on the common mode.
-XMKA   SA    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMKB   SB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKA   SA    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKB   SB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled pair
 XM5    OA    OB    XP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58

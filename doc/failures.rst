@@ -127,3 +127,35 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - The reference at the stage's pins sits 0.46 mV below 0.5 V (ladder current through
        the 10 ohm sources), and the reconstruction used 0.5 V.
      - The reconstruction uses the mean reference measured at the pins, 0.116 LSB then.
+   * - comparator
+     - Threshold errors of 39 to 42 mV on the outer comparators at an input common mode
+       of vcm + 50 mV, and no threshold within +/-150 mV at vcm - 100 mV.
+     - The clocked tail switches ran in triode, so each pair's current followed its own
+       common mode, and the two pairs of a comparator sit a threshold apart.
+     - Each pair got a tail source mirrored from a bias diode, below its clock switch.
+       First try (threshold_cm): native input pairs for headroom. They gave no decision
+       before AMP, because their sources floated above the gates during reset and the
+       tail spent some 2 ns pulling them down.
+   * - comparator
+     - A bypass switch under the pairs, turned on by an inverter on each X node, held the
+       X nodes low at the operating point.
+     - The bypass and the pairs latch through the X nodes when nothing resets them.
+     - The bypass gates were gated by the strobe, and the bypass was later removed once the
+       tail current alone met the decision time.
+   * - comparator
+     - Second try (threshold_cm): low-threshold pairs with their wells on their sources,
+       tail sources, keep-alive sources and a bypass. Outer thresholds 16 mV off at
+       +/-100 mV at tt and 24 mV at slow.
+     - The two tail sources see drain voltages a threshold apart (0.3 V on the outer
+       comparators), so their currents differ by 5 to 7%, and the pairs are steered by the
+       full common-mode offset, which makes the threshold sensitive to that ratio. With the
+       tail drains held at a fixed voltage by an ideal instrument the error falls to 4 mV.
+     - Longer or wider tail sources made it worse (more drain capacitance), shorter ones
+       too (lower output resistance). The bypass was removed, which helped slightly.
+   * - comparator
+     - Third try (threshold_cm): cascoded tails. A low-threshold cascode with its gate on
+       the bias line gave 19 and -9 mV at tt and 31 and -12 mV at slow. A cascode made of
+       a copy of the other pair delayed the decision past AMP.
+     - At vcm - 100 mV the low pair of an outer comparator leaves about 0.1 V (slow) to
+       0.2 V (tt) under its sources, too little for a cascode and a tail source.
+     - Not kept. The row stays missed with the second design.

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from conftest import CASES
 from measure.threshold import read_search, threshold_errors
 from measure.waves import MeasureError
 
@@ -26,7 +27,7 @@ def bisection(true_mv, runs=10, window=45.0, inverted=False):
     return rows
 
 
-def search(true_mv, window=32.0, resolution=0.5):
+def search(true_mv, window=16.0, resolution=0.5):
     """The bench's search as it runs now: bisection, then one run at the window end
     that a comparator never left, or 1 mV above its bracket elsewhere."""
     true_mv = np.asarray(true_mv, dtype=float)
@@ -100,24 +101,37 @@ def test_missing_comparator_fails():
 
 
 def test_search_finds_thresholds_within_half_a_step():
-    true = [-12.3, 3.1, 0.0, 7.6, -30.2, 20.4]
+    true = [-12.3, 3.1, 0.0, 7.6, -15.2, 10.4]
     assert threshold_errors(search(true)) == pytest.approx(true, abs=0.25)
 
 
-def test_search_runs_seven_steps_and_one_check():
-    assert len(search([0.0] * 6)) == 8 * 6
+def test_search_runs_six_steps_and_one_check():
+    assert len(search([0.0] * 6)) == 7 * 6
+    assert len(search([0.0] * 6, window=32.0)) == 8 * 6
 
 
 def test_search_near_and_beyond_the_window_ends():
-    errors = threshold_errors(search([31.9, -31.9, 40.0, -40.0, 0.0, 0.0]))
-    assert errors[0] == pytest.approx(31.9, abs=0.25)
-    assert errors[1] == pytest.approx(-31.9, abs=0.25)
-    assert errors[2] == 32.0
-    assert errors[3] == -32.0
+    errors = threshold_errors(search([15.9, -15.9, 40.0, -40.0, 0.0, 0.0]))
+    assert errors[0] == pytest.approx(15.9, abs=0.25)
+    assert errors[1] == pytest.approx(-15.9, abs=0.25)
+    assert errors[2] == 16.0
+    assert errors[3] == -16.0
 
 
 def test_search_worst_in_both_orders():
-    first = np.abs(threshold_errors(search([-25.0, 5.0, 1.0, 2.0, 3.0, 4.0]))).max()
-    second = np.abs(threshold_errors(search([4.0, 3.0, 2.0, 1.0, 5.0, -25.0]))).max()
-    assert first == pytest.approx(25.0, abs=0.25)
-    assert second == pytest.approx(25.0, abs=0.25)
+    first = np.abs(threshold_errors(search([-14.0, 5.0, 1.0, 2.0, 3.0, 4.0]))).max()
+    second = np.abs(threshold_errors(search([4.0, 3.0, 2.0, 1.0, 5.0, -14.0]))).max()
+    assert first == pytest.approx(14.0, abs=0.25)
+    assert second == pytest.approx(14.0, abs=0.25)
+
+
+def test_recorded_search_gives_its_printed_errors():
+    rows = read_search(CASES / "threshold_search_sample1.txt")
+    errors = threshold_errors(rows)
+    assert errors == pytest.approx([6.25, 0.75, 4.75, 2.25, 0.75, 1.75])
+    assert np.abs(errors).max() == pytest.approx(6.25)
+
+
+def test_recorded_search_garbled_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_search(CASES / "threshold_search_garbled.txt")
