@@ -19,7 +19,7 @@ XMB2P  CK    CKB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0
 * Tail bias
 * ----------------------------------------------------------------------
 * A long PMOS sets about 0.7 uA into the diode, which each tail source
-* mirrors to about 30 uA at tt. EN low opens the PMOS and grounds VB, so
+* mirrors to about 65 uA at tt. EN low opens the PMOS and grounds VB, so
 * the bias and the keep-alive sources draw nothing in power-down.
 XME1N  ENB   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XME1P  ENB   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -135,23 +135,25 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Each pair got a tail source mirrored from a bias diode, below its clock switch.
        First try (threshold_cm): native input pairs for headroom. They gave no decision
        before AMP, because their sources floated above the gates during reset and the
-       tail spent some 2 ns pulling them down.
+       tail spent some 2 ns pulling them down. With keep-alive sources they decided, but
+       an ideal tail still left 15 to 32 mV at +/-100 mV (body effect of the pairs).
    * - comparator
      - A bypass switch under the pairs, turned on by an inverter on each X node, held the
-       X nodes low at the operating point.
+       X nodes low in the operating point.
      - The bypass and the pairs latch through the X nodes when nothing resets them.
-     - The bypass gates were gated by the strobe, and the bypass was later removed once the
+     - The bypass gates were gated by the strobe. The bypass was removed later, once the
        tail current alone met the decision time.
    * - comparator
      - Second try (threshold_cm): low-threshold pairs with their wells on their sources,
-       tail sources, keep-alive sources and a bypass. Outer thresholds 16 mV off at
-       +/-100 mV at tt and 24 mV at slow.
+       tail sources and keep-alive sources. Outer thresholds 16 mV off at +/-100 mV at tt
+       and 25 mV at slow.
      - The two tail sources see drain voltages a threshold apart (0.3 V on the outer
        comparators), so their currents differ by 5 to 7%, and the pairs are steered by the
-       full common-mode offset, which makes the threshold sensitive to that ratio. With the
-       tail drains held at a fixed voltage by an ideal instrument the error falls to 4 mV.
+       whole common-mode offset, which makes the threshold sensitive to that ratio. With
+       the tail drains held at a fixed voltage by an ideal instrument the error falls to
+       about 4 mV.
      - Longer or wider tail sources made it worse (more drain capacitance), shorter ones
-       too (lower output resistance). The bypass was removed, which helped slightly.
+       too (lower output resistance).
    * - comparator
      - Third try (threshold_cm): cascoded tails. A low-threshold cascode with its gate on
        the bias line gave 19 and -9 mV at tt and 31 and -12 mV at slow. A cascode made of
@@ -159,3 +161,16 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - At vcm - 100 mV the low pair of an outer comparator leaves about 0.1 V (slow) to
        0.2 V (tt) under its sources, too little for a cascode and a tail source.
      - Not kept. The row stays missed with the second design.
+   * - comparator
+     - Decision 2.67 ns after the strobe at slow and vcm + 100 mV, 0.3 ns before AMP.
+     - A 1 : 48 tail mirror left some 30 uA a tail, and without the bypass the latch
+       finishes at the tail current.
+     - The bias diode was lengthened to 4 um, which doubles the tail current at the same
+       bias current. The slow decision time is now near 1.7 ns, and the slow threshold at
+       vcm - 100 mV moved from 25 to 30 mV.
+   * - threshold (bench)
+     - 65 s a mismatch sample, then 25 s after the search went to one strobe a run.
+     - Eleven runs of 118 ns each, then 9 s of subcircuit expansion, most of it the
+       comparators' devices.
+     - Six halvings of a +/-16 mV window and one check run, each 4.5 ns long, with the
+       decision read as AMP rises. About 19.5 s a sample on one core.
