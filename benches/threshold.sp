@@ -4,6 +4,8 @@ Hebline threshold bench: ladder and six comparators
 * ----------------------------------------------------------------------
 
 .option num_threads=1
+
+* input common-mode offset from vcm, and the search half-window
 .param cm_offset = 0
 .param window    = 0.016
 

@@ -41,11 +41,11 @@ XCB    VB    VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * XP collects INP and REFN, so XP and OA fall first when
 * (INP - REFP) > (INN - REFN).
 
-* Low-threshold pairs with their wells tied to their sources (isolated
-* p-well): the low pair of an outer comparator has its gates near 0.74 V
-* at the bottom of the common-mode range, which leaves some 0.1 V for
-* the tail source at slow. The tie also gives both pairs the same body
-* bias. 5.5 mV*um / sqrt(9 um2) = 1.8 mV a device
+* Low-threshold pairs, each in an isolated p-well tied to its sources.
+* The low pair of an outer comparator has its gates near 0.74 V at the
+* bottom of the common-mode range, which leaves some 0.1 V for the tail
+* source at slow, and the tie gives both pairs the same body bias.
+* 5.5 mV*um / sqrt(9 um2) = 1.8 mV a device
 XM1    XP    INP   SA    SA   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM2    XN    REFP  SA    SA   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM3    XN    INN   SB    SB   sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
