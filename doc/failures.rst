@@ -174,3 +174,10 @@ schematic. Each entry gives what was seen, the cause and the fix.
        comparators' devices.
      - Six halvings of a +/-16 mV window and one check run, each 4.5 ns long, with the
        decision read as AMP rises. About 19.5 s a sample on one core.
+   * - comparator
+     - Ladder taps dip by 19 to 26 mV at the strobe at tt, against 4 to 6 mV with the
+       former comparator.
+     - The pairs have about four times the gate area, and their sources step down from the
+       keep-alive level when the tails turn on.
+     - Not fixed. The dips are nearly common to REFP and REFN, and the thresholds at vcm
+       stay within 1.75 mV at every corner. Doubling the tap decoupling would halve them.
