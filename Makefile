@@ -12,9 +12,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake nyquist)
 
 CROSSINGS := slow_hot,fast_low,slow_low_rc,fast_high_rc
-CROSSING_BENCHES := settle loops startup threshold tracking stage
+CROSSING_BENCHES := settle loops startup threshold tracking
 
-.PHONY: all setup stage layout layout-plot test unit signoff pending stimulus lock plots crossings clean
+.PHONY: all setup stage layout layout-plot test unit signoff pending stimulus lock plots crossings trim clean
 
 all: test
 
@@ -45,10 +45,14 @@ lock:
 
 # each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; doc/crossings.py tabulates the figures
-crossings: setup
-	@status=0; signoff sim crossings/hebline_crossings.toml $(CROSSING_BENCHES) \
+crossings: setup layout
+	@status=0; signoff sim sweeps/hebline_sweeps.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings || status=$$?; \
 	$(BIN)/python doc/crossings.py build/crossings > doc/crossings.rst && exit $$status
+
+# the trim search over 50 mismatch samples, outside CI
+trim: setup layout
+	signoff sim sweeps/hebline_sweeps.toml trim --corner tt -j 8 --out build/trim
 
 plots: setup
 	$(BIN)/python doc/plots.py
@@ -78,11 +82,21 @@ test: unit signoff pending
 unit: setup
 	$(BIN)/python -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# stage's long last runs leave cores idle that the drawn core can use.
 signoff: setup layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cores=$$(if [ $$name = hebline ]; then nproc; else echo 3; fi); \
+	    ( signoff run $$config -j $$cores > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

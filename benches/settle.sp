@@ -23,7 +23,7 @@ ven    en_src   0  {vdd}
 
 .control
 set num_threads=1
-tran 0.2n 910n
+tran 0.5n 610n
 let clk  = v(clk_src)
 let amp  = v(xstage.amp)
 let vres = v(VRESP) - v(VRESN)

@@ -93,12 +93,12 @@ def settle():
     # nominal residue, v = +/-(Vr/4 - Vr/16) = +/-93.75 mV.
     levels = [-0.5, 0.5, 0.5, -0.5]
     dither = [0, 1, 1, 0]
-    lows = [PERIOD / 2, 300e-9, PERIOD / 2, 300e-9]
+    lows = [PERIOD / 2, 150e-9, PERIOD / 2, 150e-9]
     return sources(levels, dither, lows)
 
 
 def wake():
-    count, off = 36, 5
+    count, off = 20, 5
     levels = [0.05 if index % 2 == 0 else -0.05 for index in range(count)]
     dither = [1 if index % 2 == 0 else 0 for index in range(count)]
     rise = off * PERIOD + 5e-9

@@ -18,13 +18,15 @@ XMB2P  CK    CKB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0
 * ----------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------
-* A long PMOS sets about 0.7 uA into the diode, which each tail source
+* A long PMOS sets about 2.8 uA into the diode, which each tail source
 * mirrors to about 65 uA at tt. EN low opens the PMOS and grounds VB, so
-* the bias and the keep-alive sources draw nothing in power-down.
+* the bias and the keep-alive sources draw nothing in power-down. The
+* current charges VB and its capacitor within about 0.25 us of EN at
+* slow, because at 0.7 uA the comparators decided wrongly for 1 us.
 XME1N  ENB   EN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XME1P  ENB   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBP   VB    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBD   VB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP   VB    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD   VB    VB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMBO   VB    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * holds VB against the step of the tail sources at the strobe

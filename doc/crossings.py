@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/hebline.limits.toml", ROOT / "signoff/hebline.toml"]
-CROSSINGS = ROOT / "crossings/hebline_crossings.toml"
+CROSSINGS = ROOT / "sweeps/hebline_sweeps.toml"
 
 
 def rows():

@@ -5,8 +5,9 @@ Hebline Design Review Findings
 1. Scope
 ========
 
-The plan was reviewed twice before circuit work, by reading the specification and the
-plan and working concrete cases by hand. No simulation was part of either review. Each
+The plan was reviewed twice before circuit work, and its second revision once more after
+the first whole-stage circuit, by reading the specification, the plan and the records of
+that circuit and working concrete cases by hand. No simulation was part of the reviews. Each
 finding below is a case that fails the plan as first written, with the fix that was taken
 and the test or bench run that covers it in this release. A finding whose part is not built
 yet names that part, and its open case stands in ``signoff/pending``.
@@ -31,16 +32,16 @@ The table below holds the findings of the first review (R1 to R17).
      - high
      - On the end codes the switch drivers force t = -sign(D). The correction uses that
        t and the estimator skips those conversions.
-     - ``stage`` bench, every corner: staircase to +/-0.5 V with both dither bits on the
-       end codes, ``peak_residue_mv`` printed. The 0 dBFS model run comes with the model.
+     - ``stage`` bench, every corner: a staircase of 12 levels to +/-0.5 V, each with both
+       dither bits, ``peak_residue_mv`` printed. The 0 dBFS model run comes with the model.
    * - R2
      - The main pair's 3 sigma offset (about 8 mV) pushes the inner-code worst case to
        about 135 mV, past the 131 mV that reaches 0.5 V.
      - high
      - Comparator mismatch and pair offset share 26 mV in quadrature, so each must stay
        at 8 mV sigma or less.
-     - ``threshold`` bench, 50 mismatch samples. The mismatch run of the stage's peak
-       residue is pending.
+     - ``threshold`` bench, 50 mismatch samples, and the ``range`` bench, which puts the
+       whole comparator and offset budget past each threshold at the fast corner.
    * - R3
      - With weight y^2 - m and y still holding the dither, the cubic loop settles at
        2d E[x^2] away from the answer (SNDR near 4 dB in an arithmetic model).
@@ -54,7 +55,8 @@ The table below holds the findings of the first review (R1 to R17).
      - Half-scale replica and a TRIM[3:0] target selector (about 2% a step), moved by the
        estimator's outer loop and held through power-down.
      - The replica is half scale in ``amp_core`` and the trim divider is in ``ladder``.
-       The 50-sample stage-gain run before and after a trim search is pending.
+       The ``trim`` bench runs 50 mismatch samples and holds each trimmed gain to
+       3.9 +/- 1.5% (row ``trim_search``).
    * - R5
      - With the tail gate forced to VDD the replica tail sinks several times its current,
        pair and cascode drop into triode, the replica gain falls to about 2.3 and the OTA
@@ -78,13 +80,15 @@ The table below holds the findings of the first review (R1 to R17).
      - medium
      - G is the target. A follows from Cp, and the trim divider ratio is set from the
        stage gain measured on the whole circuit.
-     - ``stage`` bench gain at every corner. The extracted core is not drawn yet.
+     - ``stage`` bench gain at every corner, with ``amp_core`` drawn and extracted.
    * - R8
      - The replica sets the chord gain at its step, 0.3 to 1.6% (60 mV step) or up to 5.9%
        (100 mV step) below the linear gain.
      - medium
-     - Step of 62.5 mV, and the gap is taken into the trim divider ratio.
-     - ``stage`` bench gain at slow and fast.
+     - Step of 50 mV since the gain terms of R23 were measured, and the gap is taken into
+       the trim divider ratio.
+     - ``gain_terms`` bench prints the gap at every corner, ``stage`` bench gain at every
+       corner.
    * - R9
      - At fast the tail carries about 320 uA with its drain near 0.23 V and falls into
        triode.
@@ -109,7 +113,8 @@ The table below holds the findings of the first review (R1 to R17).
      - medium
      - One pair takes VINP against the positive tap and the other VINN against the
        negative tap.
-     - ``threshold`` bench at every corner, six comparators printed separately.
+     - ``threshold`` bench at every corner, six comparators printed separately, and row
+       ``threshold_cm`` at vcm +/- 100 mV.
    * - R13
      - Tracking delay and edge skew give 11 to 17 mV at a full-scale 4.9 MHz input,
        against 7 mV planned.
@@ -164,7 +169,9 @@ the circuits of this release, and every one of them held.
      - high
      - The strobe rises with the top-plate edge and no added delay. The tracking delay and
        the comparator aperture are budgeted as skew.
-     - ``clockgen`` timing. The near-Nyquist peak-residue run is pending.
+     - ``nyquist`` bench at slow: a -1 dBFS sine at 4.84 MHz through the whole stage,
+       each decision checked against the input held on the top plates (row
+       ``near_nyquist_code``), peak residue printed.
    * - R19
      - The TRIM step (about 2.3% near code 2) is wider than the 2% window, so the outer
        loop can hunt without end, and each move is applied to the coefficient before the
@@ -188,7 +195,9 @@ the circuits of this release, and every one of them held.
        mismatch is not modelled either.
      - medium
      - A mismatch run of the array passes its dither and DAC steps to the model.
-     - Model and array mismatch run, not built yet (pending).
+     - ``array_mismatch`` bench, 50 samples, three-sigma dither-step error (row
+       ``dither_step``) and the DAC step errors printed. The model that takes them is
+       not built yet (pending).
    * - R22
      - At fast the pair compresses by only 1.3% at 131 mV, so at G = 3.94 the residue
        reaches about 509 mV. The threshold row allows 31 mV where the range needs 25 mV.
@@ -196,5 +205,68 @@ the circuits of this release, and every one of them held.
      - Budget the range at the fast corner and the highest accepted gain, with comparator
        mismatch near 21 mV at three sigma. The project keeps rows for that figure and
        for the peak residue.
-     - A project bound of 21 mV on the ``threshold`` row (22.75 mV measured, pending),
-       and the ``peak_residue_fast`` row in ``signoff/pending`` until its run exists.
+     - A project bound of 21 mV on the ``threshold`` row, and the ``range`` bench at fast
+       (row ``peak_residue_fast``), which R26 extends.
+
+4. Third review
+===============
+
+The cases below came from a reading of the second revision of the plan against the
+records of the first whole-stage circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Closing the gain spread by raising the overdrive and cutting the amplifier noise to
+       130 uV together need 1.6 to 1.8 mW against the 1.5 mW limit.
+     - high
+     - The overdrive target was dropped. A bench split the stage gain at each corner and
+       found the replica's chord at its step, 6.1% below the main pair's small-signal
+       gain at slow, to be the main term. The step went to 50 mV with wider pair units,
+       and the power went to noise only.
+     - ``gain_terms`` bench at every corner (beta, replica chord, chord-to-small-signal
+       gap, operating-point term, the part folded by the cubic fit), and the gain, noise
+       and power rows.
+   * - R24
+     - The input switches' resistance moves with the signal, so HD3 near Nyquist could
+       take the corrected SNDR below 56 dB while the model fits only static transfers.
+     - high
+     - A tracking bench of the array with a -1 dBFS tone. It found -22.6 dBc at slow,
+       because the PMOS top-plate switch barely conducts there with its source on VCMI.
+       A low-threshold top-plate switch met the row but broke the conversion at slow, so
+       the case stays open (pending, with its attempts in the design failures).
+     - ``tracking`` bench at every corner (row ``tracking_hd3``). The model's tracking
+       term is not built yet (pending).
+   * - R25
+     - The model ignores TRIM, so the estimator's outer loop steps to the end code in the
+       SNDR run at slow.
+     - medium
+     - The gain at every TRIM code is taken from a run at each corner, for the model.
+     - ``trim`` bench prints the gain at every code and the step sizes. The model is not
+       built yet (pending).
+   * - R26
+     - Before the trim acts the stage may sit at 3.98, where the inner worst case reaches
+       the backend's 0.5 V unless the fast-corner compression stays.
+     - low
+     - The range is checked at the fast corner with the highest gain that the trim
+       window accepts and inputs 33.5 mV past each threshold (tracking, comparator
+       mismatch and pair offset), and the peak is also scaled to a gain of 3.98.
+     - ``range`` bench at fast (row ``peak_residue_fast``, ``peak_residue_398_mv``
+       printed).
+   * - R27
+     - The settle bench stepped to 344 mV, not the largest nominal residue, and a time
+       constant of 5 ns at slow needs about 30 ns before extraction adds capacitance.
+     - low
+     - The settle bench steps to full scale on the end codes (v = +/-93.75 mV). The
+       amplifier's bias lines are held while it amplifies, which removed the excursion.
+       The time constant at slow is 4.1 ns for the first 10 ns and 5.0 to 5.5 ns after,
+       while the main tail drain recovers, so the 4.2 ns aim is missed in the tail.
+     - ``settle`` bench at every corner on the extracted core (rows ``settling`` and
+       ``settling_core``).

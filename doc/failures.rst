@@ -30,7 +30,7 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Sources widened to W = 40 um.
    * - gain_ota
      - The gain loop latched with the OTA output at 0 V and a replica gain of 5.35.
-     - A PMOS diode load (|Vth| about 1 V) put the drains of the 1.35 V input pair below
+     - A PMOS diode load (threshold near -1 V) put the drains of the 1.35 V input pair below
        its sources.
      - Input stage folded with PMOS cascodes and an NMOS mirror, NMOS second stage.
        cm_amp was folded the same way.
@@ -297,3 +297,28 @@ schematic. Each entry gives what was seen, the cause and the fix.
        keep-alive level when the tails turn on.
      - Not fixed. The dips are nearly common to REFP and REFN, and the thresholds at vcm
        stay within 1.75 mV at every corner. Doubling the tap decoupling would halve them.
+   * - sample_array (tracking bench)
+     - Attempt 4 at the slow HD3: low-threshold PMOS top-plate switches (W = 36 um,
+       L = 0.35 um, four fingers) gave -65.7, -87.1 and -85.6 dBc at slow, tt and fast,
+       but the stage's conversion error at slow rose from 0.05 to 1.08 LSB on the
+       extracted core (0.93 LSB on the schematic), growing with the code.
+     - Not found in the time given. The error is linear in the code, so the sampled input
+       and the DAC steps no longer scale alike at slow with that switch.
+     - Not kept. The four-finger 48 um PMOS stays, and the row stays missed at slow with
+       -22.6 dBc.
+   * - comparator
+     - Wake of 1.09 us at slow on the whole stage, with nonsense gains for the first
+       microsecond, once the common-mode tolerant comparator was in.
+     - Its 0.7 uA bias charged the tail bias line and its 0.5 pF hold capacitor in about
+       1 us at slow, so the comparators decided wrongly until then.
+     - Bias raised to about 2.8 uA with a diode four times wider, so VB and the tail
+       currents stay where they were. Wake at slow 0.694 us, thresholds unchanged.
+   * - gain_ota (trim bench)
+     - One of two mismatch samples at tt kept a stage gain of 4.68 at every TRIM code.
+     - The replica chord sat at 3.67 against its 4.44 target, with the OTA output at the
+       rail and the tail line on its limiter. A replica pair offset near 15 mV against
+       the 50 mV step (about 6 mV at one sigma for two 2.8/0.35 low-threshold units a
+       side) leaves the main pair far above the replica, and the narrowed limiter stops
+       the loop before it reaches the target.
+     - Not fixed. The trim search row stays missed (pending). A replica pair of larger
+       area, or a wider limiter, is the next step.

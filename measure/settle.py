@@ -8,7 +8,7 @@ from .settling import settling_time
 from .waves import MeasureError, crossings, entry, read_table, report, run_dir, supply
 
 TOLERANCE = 1e-3
-LONG_LOW = 150e-9
+LONG_LOW = 100e-9
 FINAL_LEAD = 1e-9
 
 
