@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -197,6 +198,8 @@ class Session:
             self.process.stdin.close()
             self.process.wait()
         self.log.close()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 PROBE_LINE = re.compile(r"^probe (\S+) (\S+) (\S+)\s*$")
