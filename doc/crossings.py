@@ -100,8 +100,10 @@ def main(argv):
     print("1. Results")
     print("==========")
     print()
-    print(f"The corners are {described}. Each figure is from the schematic, in the run of")
-    print("``make crossings`` that wrote this file.")
+    print(f"The corners are {described}. Each figure comes from the run of ``make crossings``")
+    print("that wrote this file, with amp_core extracted and the other blocks on their schematics")
+    print("(the threshold and tracking benches hold no amplifier). A row that a run could not")
+    print("measure is shown as not run, and its reason is in the run's log.")
     print()
     print(table(argv[0]))
 

@@ -322,3 +322,11 @@ schematic. Each entry gives what was seen, the cause and the fix.
        the loop before it reaches the target.
      - Not fixed. The trim search row stays missed (pending). A replica pair of larger
        area, or a wider limiter, is the next step.
+   * - gain_ota (crossing runs)
+     - At the fast process with 1.7 V, 85 C and low resistance the gain loop railed: OTA
+       output at 21 mV, replica gain 4.28 against its 4.44 target, loop gain -21 dB. At
+       the slow process with low resistance the loop kept only 5.6 dB of gain.
+     - The limiter mirrors the bias line, which is low at 1.7 V, so its 40 uA fell to
+       some 25 uA there, below what the low-resistance load needs.
+     - Limiter widened from 10 to 16 um. Both crossings hold the replica at 4.38, and the
+       wake at fast went from 0.694 to 0.794 us (row 1.0 us).

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# results.py   Results table from a sign-off run's values
+# ----------------------------------------------------------------------
+"""Prints the Markdown results table of the README from the values of `signoff run`.
+
+usage: python doc/results.py [BUILD_FOLDER]   (default build/signoff, as `make test` leaves it)
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "slow", "fast"]
+SOURCES = {"schematic": "sch", "extracted": "ext", "layout": "ext", "model": "model"}
+# benches of the stage's configuration that hold no amp_core, so stay on the schematic
+WITHOUT_CORE = {"threshold", "tracking", "array_mismatch"}
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    found = []
+    if "include" in data:
+        found += rows(data["include"])
+    found += data.get("spec", [])
+    return found
+
+
+def read_values(path):
+    if not path.is_file():
+        sys.exit(f"results.py: {path}: no such file; run `make test` first")
+    values = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            missing = {"row", "where", "value", "netlist"} - set(record)
+            if missing:
+                sys.exit(f"results.py: {path}: no column {', '.join(sorted(missing))}")
+            values.setdefault(record["row"], []).append(record)
+    return values
+
+
+def limit(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f">= {row['min']:g}"
+    if "max" in row:
+        return f"<= {row['max']:g}"
+    return ""
+
+
+def worst(row, values):
+    """The value that lies nearest its limit: the largest under a max, the smallest under a min."""
+    return max(values) if "max" in row or "min" not in row else min(values)
+
+
+def cell(row, records, corner):
+    """A row's worst figure at one corner, with the netlist it came from."""
+    mine = [record for record in records if record["where"].split()[0].rstrip(",") == corner]
+    if not mine:
+        return ""
+    values = []
+    for record in mine:
+        try:
+            values.append(float(record["value"]))
+        except ValueError:
+            sys.exit(f"results.py: {record['row']} at {record['where']}: not a number: {record['value']}")
+    sources = sorted({SOURCES.get(record["netlist"].split()[0], record["netlist"]) for record in mine})
+    if sources == ["sch"] and row["figure"].split(".")[0] not in WITHOUT_CORE:
+        sources = ["ext core"]
+    return f"{worst(row, values):.4g} {'/'.join(sources)}"
+
+
+def pending():
+    path = ROOT / "signoff/pending"
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def status(name, row, records, listed):
+    if not records:
+        return "not run"
+    values = [float(record["value"]) for record in records]
+    met = all(("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+              for value in [worst(row, values)])
+    if row.get("stretch"):
+        return "stretch, " + ("met" if met else "missed")
+    if met:
+        return "met"
+    return "pending" if f"{name}:spec:{row['name']}" in listed else "missed"
+
+
+def table(build, configs):
+    listed = pending()
+    lines = ["| Configuration | Row | Limit | Unit | tt | slow | fast | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for config in configs:
+        name = Path(config).stem
+        values = read_values(build / name / "spec/values.csv")
+        for row in rows(config):
+            records = values.get(row["name"], [])
+            cells = [cell(row, records, corner) for corner in CORNERS]
+            if not any(cells):
+                cells = ["not run", "", ""]
+            lines.append(f"| {name} | {row['name']} | {limit(row)} | {row.get('unit', '')} | "
+                         + " | ".join(cells) + f" | {status(name, row, records, listed)} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    build = Path(argv[0]) if argv else ROOT / "build/signoff"
+    configs = ["signoff/hebline.toml", "signoff/amp_core.toml"]
+    print(table(build, configs))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
