@@ -55,8 +55,9 @@ The table below holds the findings of the first review (R1 to R17).
      - Half-scale replica and a TRIM[3:0] target selector (about 2% a step), moved by the
        estimator's outer loop and held through power-down.
      - The replica is half scale in ``amp_core`` and the trim divider is in ``ladder``.
-       The ``trim`` bench runs 50 mismatch samples and holds each trimmed gain to
-       3.9 +/- 1.5% (row ``trim_search``).
+       The ``trim`` bench (``make trim``, outside CI) runs 50 mismatch samples and holds
+       each trimmed gain to 3.9 +/- 1.5% (row ``trim_search``). It leaves 23 of 50 samples
+       outside, so the case is open again (pending).
    * - R5
      - With the tail gate forced to VDD the replica tail sinks several times its current,
        pair and cascode drop into triode, the replica gain falls to about 2.3 and the OTA

@@ -320,8 +320,10 @@ schematic. Each entry gives what was seen, the cause and the fix.
        the 50 mV step (about 6 mV at one sigma for two 2.8/0.35 low-threshold units a
        side) leaves the main pair far above the replica, and the narrowed limiter stops
        the loop before it reaches the target.
-     - Not fixed. The trim search row stays missed (pending). A replica pair of larger
-       area, or a wider limiter, is the next step.
+     - Not fixed. The 50-sample run (make trim) then left 23 samples outside the window,
+       with mid-code gains from 2.61 to 5.01, also after the limiter was widened for the
+       crossing runs. The trim search row stays missed (pending). A replica pair of larger
+       area is the next step.
    * - gain_ota (crossing runs)
      - At the fast process with 1.7 V, 85 C and low resistance the gain loop railed: OTA
        output at 21 mV, replica gain 4.28 against its 4.44 target, loop gain -21 dB. At

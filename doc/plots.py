@@ -45,7 +45,7 @@ def main(argv):
     bottom.set_xlabel("differential input (mV)")
     bottom.set_ylabel("error (LSB, 10 bit)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Stage transfer, schematic, tt, stage bench (gain {result['gain']:.3f})", fontsize=10)
+    top.set_title(f"Stage transfer, extracted amp_core, tt, stage bench (gain {result['gain']:.3f})", fontsize=10)
     figure.tight_layout()
     out = ROOT / "doc/plots/transfer_tt.png"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -85,7 +85,9 @@ def pending():
 
 def status(name, row, records, listed):
     if not records:
-        return "not run"
+        if row.get("stretch"):
+            return "stretch, not built"
+        return "pending, not built" if f"{name}:spec:{row['name']}" in listed else "not run"
     values = [float(record["value"]) for record in records]
     met = all(("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
               for value in [worst(row, values)])
@@ -107,7 +109,7 @@ def table(build, configs):
             records = values.get(row["name"], [])
             cells = [cell(row, records, corner) for corner in CORNERS]
             if not any(cells):
-                cells = ["not run", "", ""]
+                cells = ["", "", ""]
             lines.append(f"| {name} | {row['name']} | {limit(row)} | {row.get('unit', '')} | "
                          + " | ".join(cells) + f" | {status(name, row, records, listed)} |")
     return "\n".join(lines)

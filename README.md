@@ -42,12 +42,71 @@ Each view of the stage is held in the files below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification and the project's own rows at each corner
+(tt is typical at 1.8 V and 27 C, slow is ss at 1.7 V and -40 C, fast is ff at 1.9 V and 85 C; the
+noise row runs each corner at 85 C). It was written by `doc/results.py` from the values of the
+`.ci/run` that ran from a fresh clone of commit 7a340d9, whose circuits, benches and configurations
+are those of this release. Each cell is the worst figure of its corner. "ext core" marks a figure
+of the whole stage with amp_core drawn and extracted and the other blocks on their schematics,
+"ext" the drawn core's own configuration, and "sch" a bench that holds no amplifier. The mismatch
+rows (threshold, dither_step) are three sigma of 50 samples at tt.
 
-RESULTS_NOTES
+| Configuration | Row | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|---|
+| hebline | gain | 3.8 to 4 | V/V | 3.874 ext core | 3.955 ext core | 3.815 ext core | met |
+| hebline | settling | <= 40 | ns | 16.49 ext core | 29.99 ext core | 12.1 ext core | met |
+| hebline | noise | <= 200 | uVrms | 148.1 ext core | 140.5 ext core | 158 ext core | met |
+| hebline | threshold | <= 31 | mV | 13.04 sch |  |  | met |
+| hebline | wake | <= 1 | us | 0.694 ext core | 0.694 ext core | 0.794 ext core | met |
+| hebline | power | <= 1.5 | mW | 0.9959 ext core |  |  | met |
+| hebline | function_tt | <= 0.5 | LSB | 0.1184 ext core |  |  | met |
+| hebline | function | <= 0.5 | LSB | 0.1184 ext core | 0.06181 ext core | 0.2265 ext core | met |
+| hebline | gain_loop_pm | >= 50 | deg | 70.47 ext core | 63.04 ext core | 79.3 ext core | met |
+| hebline | cm_loop_pm | >= 50 | deg | 91.08 ext core | 92.31 ext core | 86.75 ext core | met |
+| hebline | startup | <= 2 | us | 0.4465 ext core | 0.4239 ext core | 0.4881 ext core | met |
+| hebline | power_down | <= 1 | uA |  |  | 5.174 ext core | stretch, missed |
+| hebline | sndr | >= 56 | dB |  |  |  | pending, not built |
+| hebline | sndr_stretch | >= 59 | dB |  |  |  | stretch, not built |
+| hebline | model_match | <= 0.25 | % FS |  |  |  | pending, not built |
+| hebline | estimator_bench | <= 0 |  |  |  |  | pending, not built |
+| hebline | estimator_reset | <= 0 |  |  |  |  | pending, not built |
+| hebline | flow_violations | <= 0 |  |  |  |  | pending, not built |
+| hebline | slack_slow | >= 0 | ns |  |  |  | pending, not built |
+| hebline | slack_fast | >= 0 | ns |  |  |  | pending, not built |
+| hebline | threshold_cm | <= 3 | mV | 16.75 sch | 27.75 sch | 12.75 sch | pending |
+| hebline | peak_residue_fast | <= 500 | mV |  |  | 483.9 ext core | met |
+| hebline | near_nyquist_code | <= 73.5 | mV |  | 68.23 ext core |  | met |
+| hebline | tracking_hd3 | <= -65 | dBc | -84.14 sch | -22.63 sch | -85.12 sch | pending |
+| hebline | dither_step | <= 0.5 | % | 0.3231 sch |  |  | met |
+| amp_core | settling_core | <= 40 | ns | 16.49 ext | 29.99 ext | 12.1 ext | met |
+
+The following figures and budgets are not rows, or come from runs outside CI.
+
+- The gain lies within the row at every corner but misses the 3.82 to 3.98 budget at fast by
+  0.005. The gain terms bench puts the spread mainly in the replica's chord at its 50 mV step
+  against the main pair's small-signal gain (+2.1% at slow, +0.6% at fast).
+- The output time constant at slow is 4.1 ns over the first 10 ns of the step and 5.0 to 5.5 ns
+  after, while the main tail drain recovers, so the 4.2 ns aim is missed in the tail. The settling
+  time itself is 29.99 ns at slow on the extracted core, inside the 30 ns budget.
+- The wake is 0.794 us at fast, inside the row but over the 0.7 us budget, since the tail line
+  limiter was widened for the fast process at 1.7 V.
+- The input common-mode range over which every comparator threshold stays within the 3 mV of the
+  threshold_cm row is vcm - 30 mV to vcm + 17 mV at slow, vcm - 37 mV to vcm + 28 mV at tt and
+  vcm - 47 mV to vcm + 29 mV at fast (threshold bench swept in 25 mV steps with
+  `signoff sim signoff/hebline.toml threshold --samples 0 --corner tt,slow,fast --at
+  cm_offset=-0.1,...,0.1 --at window=0.064`). The specification's range of vcm +/- 100 mV is not
+  met, and the row stays pending.
+- The trim search (`make trim`, 50 samples at tt) leaves 23 samples outside 3.9 +/- 1.5%. The gain
+  at mid trim spreads from 2.61 to 5.01, against a trim range of about +/-15%, so the replica pair
+  must grow before the trim can cover mismatch (pending).
+- The crossing runs (`make crossings`) meet every amplifier row at the four crossing corners, and
+  miss tracking_hd3 and threshold_cm as above. `doc/crossings.rst` holds the table.
+- The range bench puts the peak residue at 483.9 mV at fast with TRIM at the highest accepted code,
+  and prints 494.8 mV with the same transfer scaled to a gain of 3.98.
 
 Figure 1 shows the residue of the 24 staircase conversions and the error of the reconstructed
-input at tt. Figure 2 is the drawn core (area 26,069 um2), with the input pairs in one
+input at tt, drawn by `doc/plots.py` from the stage bench record at tt of the same `.ci/run`.
+Figure 2 is the drawn core, rendered by `layout/render.py` (area 26,069 um2), with the input pairs in one
 common-centroid row at the bottom, the tail and cascode rows above them, the two interleaved
 res_high_po arrays and the held-line capacitors at the top.
 
