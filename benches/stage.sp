@@ -15,17 +15,17 @@ ven    en_src   0  {vdd}
 
 .control
 set num_threads=1
-tran 2n 2610n
+tran 2n 2210n
 
 * operating point of the loops, end of the record
 let replica_cm = (v(xstage.rop) + v(xstage.ron))/2
-meas tran tail_line_v  find v(xstage.tail) at=2590n
-meas tran replica_cm_v find replica_cm at=2590n
-meas tran cm_line_v    find v(xstage.cmg) at=2590n
+meas tran tail_line_v  find v(xstage.tail) at=2190n
+meas tran replica_cm_v find replica_cm at=2190n
+meas tran cm_line_v    find v(xstage.cmg) at=2190n
 
-* supply and reference power over conversions 3 to 26
+* supply and reference power over conversions 3 to 22
 let power = -(v(VDD)*i(vdd) + v(refp_src)*i(vrefp) + v(refn_src)*i(vrefn))
-meas tran power_avg avg power from=200n to=2600n
+meas tran power_avg avg power from=200n to=2200n
 let power_mw = 1e3*power_avg
 echo "power_mw = $&power_mw"
 

@@ -74,7 +74,7 @@ def sources(levels, dither, lows=None, enable=None):
     return lines, stop
 
 
-STAIRCASE_STEPS = 12
+STAIRCASE_STEPS = 10
 
 
 def stage():

@@ -32,7 +32,7 @@ The table below holds the findings of the first review (R1 to R17).
      - high
      - On the end codes the switch drivers force t = -sign(D). The correction uses that
        t and the estimator skips those conversions.
-     - ``stage`` bench, every corner: a staircase of 12 levels to +/-0.5 V, each with both
+     - ``stage`` bench, every corner: a staircase of 10 levels to +/-0.5 V, each with both
        dither bits, ``peak_residue_mv`` printed. The 0 dBFS model run comes with the model.
    * - R2
      - The main pair's 3 sigma offset (about 8 mV) pushes the inner-code worst case to

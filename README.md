@@ -141,7 +141,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 
 - The residue is read 1 ns before each rising CLK edge, the decisions at the same instant and the
   input at the falling edge. The first two conversions of a record are warm-up and are not fitted.
-  The stage bench runs a staircase of 12 levels from -0.5 V to +0.5 V, each with both dither bits.
+  The stage bench runs a staircase of 10 levels from -0.5 V to +0.5 V, each with both dither bits.
 - error_lsb fits residue = c0 + c1 v + c3 v^3 over the conversions, where v = Vin - D Vr/4 + t Vr/16,
   clips the residue to the backend's +/-0.5 V, inverts the fit and reports the largest error of the
   reconstructed input in 10-bit LSB. Vr is the mean reference measured at the stage's pins, because
