@@ -45,7 +45,7 @@ Each view of the stage is held in the files below.
 The table below gives every row of the specification and the project's own rows at each corner
 (tt is typical at 1.8 V and 27 C, slow is ss at 1.7 V and -40 C, fast is ff at 1.9 V and 85 C; the
 noise row runs each corner at 85 C). It was written by `doc/results.py` from the values of the
-`.ci/run` that ran from a fresh clone of commit 7a340d9, whose circuits, benches and configurations
+`.ci/run` that ran from a fresh clone of commit c2c26ed, whose circuits, benches and configurations
 are those of this release. Each cell is the worst figure of its corner. "ext core" marks a figure
 of the whole stage with amp_core drawn and extracted and the other blocks on their schematics,
 "ext" the drawn core's own configuration, and "sch" a bench that holds no amplifier. The mismatch
@@ -53,14 +53,14 @@ rows (threshold, dither_step) are three sigma of 50 samples at tt.
 
 | Configuration | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
-| hebline | gain | 3.8 to 4 | V/V | 3.874 ext core | 3.955 ext core | 3.815 ext core | met |
+| hebline | gain | 3.8 to 4 | V/V | 3.873 ext core | 3.956 ext core | 3.814 ext core | met |
 | hebline | settling | <= 40 | ns | 16.49 ext core | 29.99 ext core | 12.1 ext core | met |
 | hebline | noise | <= 200 | uVrms | 148.1 ext core | 140.5 ext core | 158 ext core | met |
 | hebline | threshold | <= 31 | mV | 13.04 sch |  |  | met |
 | hebline | wake | <= 1 | us | 0.694 ext core | 0.694 ext core | 0.794 ext core | met |
-| hebline | power | <= 1.5 | mW | 0.9959 ext core |  |  | met |
-| hebline | function_tt | <= 0.5 | LSB | 0.1184 ext core |  |  | met |
-| hebline | function | <= 0.5 | LSB | 0.1184 ext core | 0.06181 ext core | 0.2265 ext core | met |
+| hebline | power | <= 1.5 | mW | 0.996 ext core |  |  | met |
+| hebline | function_tt | <= 0.5 | LSB | 0.09127 ext core |  |  | met |
+| hebline | function | <= 0.5 | LSB | 0.09127 ext core | 0.04572 ext core | 0.1923 ext core | met |
 | hebline | gain_loop_pm | >= 50 | deg | 70.47 ext core | 63.04 ext core | 79.3 ext core | met |
 | hebline | cm_loop_pm | >= 50 | deg | 91.08 ext core | 92.31 ext core | 86.75 ext core | met |
 | hebline | startup | <= 2 | us | 0.4465 ext core | 0.4239 ext core | 0.4881 ext core | met |
@@ -83,7 +83,7 @@ rows (threshold, dither_step) are three sigma of 50 samples at tt.
 The following figures and budgets are not rows, or come from runs outside CI.
 
 - The gain lies within the row at every corner but misses the 3.82 to 3.98 budget at fast by
-  0.005. The gain terms bench puts the spread mainly in the replica's chord at its 50 mV step
+  0.006. The gain terms bench puts the spread mainly in the replica's chord at its 50 mV step
   against the main pair's small-signal gain (+2.1% at slow, +0.6% at fast).
 - The output time constant at slow is 4.1 ns over the first 10 ns of the step and 5.0 to 5.5 ns
   after, while the main tail drain recovers, so the 4.2 ns aim is missed in the tail. The settling
@@ -104,7 +104,7 @@ The following figures and budgets are not rows, or come from runs outside CI.
 - The range bench puts the peak residue at 483.9 mV at fast with TRIM at the highest accepted code,
   and prints 494.8 mV with the same transfer scaled to a gain of 3.98.
 
-Figure 1 shows the residue of the 24 staircase conversions and the error of the reconstructed
+Figure 1 shows the residue of the 20 fitted staircase conversions and the error of the reconstructed
 input at tt, drawn by `doc/plots.py` from the stage bench record at tt of the same `.ci/run`.
 Figure 2 is the drawn core, rendered by `layout/render.py` (area 26,069 um2), with the input pairs in one
 common-centroid row at the bottom, the tail and cascode rows above them, the two interleaved
