@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .transfer import fit_cubic
+from .transfer import amplifier_input, fit_cubic
 from .waves import MeasureError, run_dir, supply
 
 PERIOD = 40e-9
@@ -81,10 +81,14 @@ def stimulus(points):
     return "\n".join(lines)
 
 
-def trim_sources(code):
-    """TRIM3..0 held at a code by DC sources."""
+def check_trim(code):
     if not 0 <= code < CODES:
         raise MeasureError(f"TRIM code {code} is outside 0..{CODES - 1}")
+
+
+def trim_sources(code):
+    """TRIM3..0 held at a code by DC sources."""
+    check_trim(code)
     return "\n".join(f"vtrim{bit} trim{bit}_src 0 {{vdd}}" if code >> bit & 1 else f"vtrim{bit} trim{bit}_src 0 0"
                      for bit in range(4))
 
@@ -128,8 +132,7 @@ def deck(header, netlist, points):
 
 
 def set_trim(code, vdd):
-    if not 0 <= code < CODES:
-        raise MeasureError(f"TRIM code {code} is outside 0..{CODES - 1}")
+    check_trim(code)
     return [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
@@ -237,13 +240,17 @@ def conversions(values, label, points):
         raise MeasureError(f"{label} has no {missing.args[0]}") from None
     code = np.array([code for _, code, _ in points])
     sign = np.array([sign for _, _, sign in points])
-    return vin - code * vref / 4 + sign * vref / 16, residue
+    return amplifier_input(vin, code, sign, vref), residue
+
+
+def fit_first(v, residue):
+    """(c0, c1, c3) of the fit conversions, which lead every sequence."""
+    fit = len(FIT_POINTS)
+    return fit_cubic(v[:fit], residue[:fit])
 
 
 def fitted_gain(values, label):
-    v, residue = conversions(values, label, FIT_POINTS)
-    c0, c1, c3 = fit_cubic(v, residue)
-    return c0, c1, c3
+    return fit_first(*conversions(values, label, FIT_POINTS))
 
 
 def target_table(values, label):
@@ -267,9 +274,7 @@ def measure(session, code, points, vdd):
     label = f"code{code}"
     values = session.send(set_trim(code, vdd) + transient(label, points) + targets(label) + ["destroy all"])
     v, residue = conversions(values, label, points)
-    fit = len(FIT_POINTS)
-    coefficients = fit_cubic(v[:fit], residue[:fit])
-    return coefficients, (v, residue), target_table(values, label)
+    return fit_first(v, residue), (v, residue), target_table(values, label)
 
 
 def environment():
