@@ -67,9 +67,16 @@ docs: setup
 # ----------------------------------------------------------------------
 # The stage bench runs hebline_digital in Icarus. The top module is named,
 # because d_cosim takes the ports of the first top module that it finds.
+# The bench stands for a typical die that wakes with its trim already
+# found and held, so TRIM starts at that die's code rather than at the
+# power-on reset code, which the estimator leaves only after 2^18
+# conversions.
+TRIMMED_CODE := 16
+
 $(LOGIC): rtl/hebline_digital.sv
 	@mkdir -p build
-	iverilog -g2012 -s hebline_digital -o $@ $< || { rm -f $@; exit 1; }
+	iverilog -g2012 -s hebline_digital -P hebline_digital.TRIM_RESET=$(TRIMMED_CODE) -o $@ $< \
+	    || { rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------
 # Layout

@@ -29,7 +29,7 @@ module estimator_tb;
     // ------------------------------------------------------------------
     logic       clk, rst_n, en;
     logic       dither;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic [6:1] therm;
     logic [7:0] code;
     logic [11:0] dout;
@@ -167,8 +167,8 @@ module estimator_tb;
         stage.set_param("track_b3", 0.0);
         stage.set_param("noise_rms", 200e-6);
         stage.set_param("seed", 11.0);
-        for (int k = 0; k < 16; k++)
-            stage.set_param($sformatf("trim_ratio%0d", k), (42.0 + k) / 50.0);
+        for (int k = 0; k < 32; k++)
+            stage.set_param($sformatf("trim_ratio%0d", k), (34.0 + k) / 50.0);
         for (int k = 1; k <= 6; k++)
             stage.set_param($sformatf("threshold_offset%0d", k), 0.0);
     endtask
@@ -194,7 +194,7 @@ module estimator_tb;
         trim_moved = 0;
         while (conversion < conversions - WINDOW) begin
             convert(0);
-            if (trim != 4'd8 && conversion < TRIM_FROM) trim_moved = 1;
+            if (trim != 5'd16 && conversion < TRIM_FROM) trim_moved = 1;
         end
         trim_at_window = trim;
         clear_window();
@@ -218,7 +218,7 @@ module estimator_tb;
     // gain and cubic that the averaged weights return, against the stage at TRIM
     task automatic check_coefficients(input string name, input real gain, input real cubic, input bit ideal);
         real w1, w3, gain_found, cubic_found, ratio;
-        ratio = (42.0 + trim) / 50.0;
+        ratio = (34.0 + trim) / 50.0;
         w1 = w1_sum / window_count;
         w3 = w3_sum / window_count;
         gain_found  = 1.0 / w1;
@@ -238,7 +238,7 @@ module estimator_tb;
 
     task automatic check_trim(input string name, input int expected, input real gain);
         real gain_at_trim;
-        gain_at_trim = gain * (42.0 + trim) / 50.0;
+        gain_at_trim = gain * (34.0 + trim) / 50.0;
         check($sformatf("%s: TRIM %0d, expected %0d, stage gain there %.4f", name, trim, expected, gain_at_trim),
               trim == expected && gain_at_trim > 3.9 * 0.985 && gain_at_trim < 3.9 * 1.015);
         check($sformatf("%s: TRIM held before conversion %0d and through the last %0d", name, TRIM_FROM, WINDOW),
@@ -255,7 +255,7 @@ module estimator_tb;
         logic signed [30:0] w3_before;
         logic signed [29:0] m_before;
         logic [30:0]        lfsr_before;
-        logic [3:0]         trim_before;
+        logic [4:0]         trim_before;
         int                 first_change, edges;
         bit                 registers_kept;
         string              kept;
@@ -301,13 +301,13 @@ module estimator_tb;
         run_case("ideal", 3.87, 0.0, 311296);
         check_coefficients("ideal", 3.87, 0.0, 1);
         check_output("ideal");
-        check_trim("ideal", 8, 3.87);
+        check_trim("ideal", 16, 3.87);
 
         // a known gain and cubic inside the trim window
         run_case("known", 3.93, -15.0, 311296);
         check_coefficients("known", 3.93, -15.0, 0);
         check_output("known");
-        check_trim("known", 8, 3.93);
+        check_trim("known", 16, 3.93);
 
         // sleep with the clock stopped, then with the clock running
         check_wake("stopped-clock sleep", 0);
@@ -315,11 +315,11 @@ module estimator_tb;
 
         // mid-code gains outside the window; one code each lands inside
         run_case("gain high", 4.149, -11.0, 378880);
-        check_trim("gain high", 5, 4.149);
+        check_trim("gain high", 13, 4.149);
         check_coefficients("gain high", 4.149, -11.0, 0);
 
         run_case("gain low", 3.679, -11.0, 378880);
-        check_trim("gain low", 11, 3.679);
+        check_trim("gain low", 19, 3.679);
         check_coefficients("gain low", 3.679, -11.0, 0);
 
         $display("failures = %0d", failures);

@@ -18,7 +18,7 @@ rrefn  refn_src VREFN 10
 ven    en_src   0  {vdd}
 ren    en_src   EN    50
 vtrim0 trim_lo  0  0
-vtrim3 trim_hi  0  {vdd}
+vtrim4 trim_hi  0  {vdd}
 
 * tracking to 3.3 us, then one conversion of code 0 with dither +1
 vtop   top_src  0  pwl(0 {vdd} 3.3u {vdd} 3.3002u 0)
@@ -39,7 +39,7 @@ roffb  VDD      offb  100
 * ----------------------------------------------------------------------
 * Ladder, array and amplifier
 * ----------------------------------------------------------------------
-xladder VREFP VREFN EN trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
+xladder VREFP VREFN EN trim_lo trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
 +       vcmi rip rin tgtp tgtn VDD 0 ladder
 
 xarray VINP VINN VREFP VREFN vcmi topp topn top topb trk trkb on onb

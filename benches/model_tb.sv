@@ -14,7 +14,7 @@ module model_tb;
     logic       dither_bit;
     logic       dither_forced;
     logic       force_dither = 1'b0;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic [6:1] therm;
     logic [7:0] backend;
     logic [11:0] dout;

@@ -22,7 +22,7 @@ rrefn  refn_src VREFN 10
 ven    en_src   0  {vdd}
 ren    en_src   EN    50
 vtrim0 trim_lo  0  0
-vtrim3 trim_hi  0  {vdd}
+vtrim4 trim_hi  0  {vdd}
 
 * phases: dc is the track configuration, the pwl is one conversion of code 0
 * with dither +1, used to measure beta
@@ -44,7 +44,7 @@ roffb  VDD      offb  100
 * ----------------------------------------------------------------------
 * Ladder, array and amplifier
 * ----------------------------------------------------------------------
-xladder VREFP VREFN EN trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
+xladder VREFP VREFN EN trim_lo trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
 +       vcmi rip rin tgtp tgtn VDD 0 ladder
 
 * code 0: pairs 1 to 3 up, 4 to 6 down, dither +1, all with AMP

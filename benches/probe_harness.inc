@@ -5,7 +5,7 @@
 * THERM1..6 come from bench sources, so every conversion has the code
 * that the bench chooses. The including deck defines clk_src, srcp and
 * srcn (against cmin), dith_src, the therm sources th1_src..th6_src and
-* the trim sources trim0_src..trim3_src.
+* the trim sources trim0_src..trim4_src.
 
 .include benches/nextstage.sp
 
@@ -34,11 +34,12 @@ rtrim0 trim0_src TRIM0 50
 rtrim1 trim1_src TRIM1 50
 rtrim2 trim2_src TRIM2 50
 rtrim3 trim3_src TRIM3 50
+rtrim4 trim4_src TRIM4 50
 
 * ----------------------------------------------------------------------
 * Stage blocks, comparators left out
 * ----------------------------------------------------------------------
-xladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 l15 l25 l35 l45 l55 l65
+xladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 l15 l25 l35 l45 l55 l65
 +       vcmi rip rin tgtp tgtn VDD 0 ladder
 
 xclock CLK EN DITHER THERM1 THERM2 THERM3 THERM4 THERM5 THERM6

@@ -10,7 +10,7 @@ module reset_tb;
     logic [6:1]  therm;
     logic [7:0]  backend;
     logic        dither;
-    logic [3:0]  trim;
+    logic [4:0]  trim;
     logic [11:0] dout;
 
     hebline_digital dut (

@@ -11,7 +11,7 @@ ven    en_src   0  {vdd}
 .option num_threads=1
 .save v(VDD) v(refp_src) v(refn_src) v(clk_src) v(srcp) v(srcn) v(dith_src) v(VRESP) v(VRESN) v(VREFP) v(VREFN)
 + v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6)
-+ v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src)
++ v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src)
 + i(vdd) i(vrefp) i(vrefn)
 + v(xstage.tail) v(xstage.cmg) v(xstage.rop) v(xstage.ron)
 
@@ -50,9 +50,10 @@ let trim0  = v(trim0_src)
 let trim1  = v(trim1_src)
 let trim2  = v(trim2_src)
 let trim3  = v(trim3_src)
+let trim4  = v(trim4_src)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vref clk vin dither vres therm1 therm2 therm3 therm4 therm5 therm6 trim0 trim1 trim2 trim3
+wrdata stage.dat vref clk vin dither vres therm1 therm2 therm3 therm4 therm5 therm6 trim0 trim1 trim2 trim3 trim4
 rusage all
 .endc
 .end

@@ -2,7 +2,7 @@
 * stage_core.inc   Supplies, stage and loads of the clocked benches
 * ----------------------------------------------------------------------
 * The including deck defines clk_src, srcp, srcn (against cmin),
-* dith_src, en_src and trim0_src to trim3_src.
+* dith_src, en_src and trim0_src to trim4_src.
 
 .include cells/hebline_stage.sp
 .include benches/nextstage.sp
@@ -25,9 +25,10 @@ rtrim0 trim0_src TRIM0  50
 rtrim1 trim1_src TRIM1  50
 rtrim2 trim2_src TRIM2  50
 rtrim3 trim3_src TRIM3  50
+rtrim4 trim4_src TRIM4  50
 
 * stage, next stage and logic inputs (estimated)
-xstage VDD 0 VINP VINN VREFP VREFN CLK EN DITHER TRIM0 TRIM1 TRIM2 TRIM3
+xstage VDD 0 VINP VINN VREFP VREFN CLK EN DITHER TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 +      THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VRESP VRESN hebline_stage
 xnext  VRESP VRESN CLK VDD 0 nextstage
 cth1 THERM1 0 5f

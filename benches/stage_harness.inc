@@ -6,8 +6,9 @@
 
 .include benches/stage_core.inc
 
-* trim at mid code 8
+* trim at mid code 16
 vtrim0 trim0_src 0  0
 vtrim1 trim1_src 0  0
 vtrim2 trim2_src 0  0
-vtrim3 trim3_src 0  {vdd}
+vtrim3 trim3_src 0  0
+vtrim4 trim4_src 0  {vdd}

@@ -9,14 +9,14 @@ bvdd vdd 0 v = {vdd}*(1 - v(kramp)*max(0, 1 - time/1u))
 vkr  kramp 0 dc 0
 ren  vdd en 50
 
-* reference ladder, trim at mid code 8
+* reference ladder, trim at mid code 16
 vrefp refp_src 0 {vcm + vref/2}
 vrefn refn_src 0 {vcm - vref/2}
 rrefp refp_src refp 10
 rrefn refn_src refn 10
 vtrlo trim_lo  0 0
 rtrhi vdd     trim_hi 50
-xl   refp refn en trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
+xl   refp refn en trim_lo trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
 +    vcmi rip rin tgtp tgtn vdd 0 ladder
 
 * sampling array top plates

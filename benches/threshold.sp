@@ -26,11 +26,13 @@ REN    en_s    EN     50
 VT0    t0_s    0      0
 VT1    t1_s    0      0
 VT2    t2_s    0      0
-VT3    t3_s    0      {vdd}
+VT3    t3_s    0      0
+VT4    t4_s    0      {vdd}
 RT0    t0_s    TRIM0  50
 RT1    t1_s    TRIM1  50
 RT2    t2_s    TRIM2  50
 RT3    t3_s    TRIM3  50
+RT4    t4_s    TRIM4  50
 
 * One strobe a run, 1 ns after a long reset. AMP rises 3.5 ns after it.
 VSTRB  strb_s  0      pulse(0 {vdd} 1n 0.5n 0.5n 49.5n 100n)
@@ -41,7 +43,7 @@ RAMP   amp_s   AMP    50
 * ----------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------
-XLAD   VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 L15 L25 L35 L45 L55 L65
+XLAD   VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 L15 L25 L35 L45 L55 L65
 +      VCMI RIP RIN TGTP TGTN vdd 0 ladder
 
 * ----------------------------------------------------------------------

@@ -3,12 +3,12 @@
 * ----------------------------------------------------------------------
 
 .subckt hebline_stage VDD VSS VINP VINN VREFP VREFN CLK EN DITHER
-+ TRIM0 TRIM1 TRIM2 TRIM3 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VRESP VRESN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VRESP VRESN
 
 * ----------------------------------------------------------------------
 * Reference ladder and comparators
 * ----------------------------------------------------------------------
-xladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 l15 l25 l35 l45 l55 l65
+xladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 l15 l25 l35 l45 l55 l65
 +       vcmi rip rin tgtp tgtn VDD VSS ladder
 
 xcmp1 VINP VINN l15 l65 strb amp EN THERM1 VDD VSS comparator

@@ -2,7 +2,7 @@
 * ladder.sp   Reference ladder, replica divider and trim taps
 * ----------------------------------------------------------------------
 
-.subckt ladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 L15 L25 L35 L45 L55 L65 VCMI RIP RIN TGTP TGTN VDD VSS
+.subckt ladder VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 L15 L25 L35 L45 L55 L65 VCMI RIP RIN TGTP TGTN VDD VSS
 
 * ----------------------------------------------------------------------
 * Power-down switch
@@ -22,6 +22,8 @@ XMTN2 TRIMB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMTP2 TRIMB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTN3 TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTP3 TRIMB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTN4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTP4 TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------
 * Main string, 80 units of Vr/80
@@ -232,12 +234,12 @@ XCRIN  RIN   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------
 * Units of 997 ohm (w=1.41 l=3.2), 110 units, about 4.6 uA. With ratio
 * r = 0.4545 and trim step s = 0.02 the divider holds 1/(r*s) = 110
-* units: one from VREFP to TGTP, 42 = (1 - 8s)/s from TGTP to tap d0
-* (TRIM 0), 15 single-unit steps d0..d15, and 1/(r*s) - 58 = 52 from
-* d15 to RBOT. A new r changes only that bottom leg (a unit is l = 3.2 um
-* plus about 1.12 um of end resistance). At mid trim the replica chord
-* target is 10*r = 4.545, which centres the stage gain between the slow
-* and fast corners with the NMOS top-plate switches.
+* units: one from VREFP to TGTP, 34 = (1 - 16s)/s from TGTP to tap d0
+* (TRIM 0), 31 single-unit steps d0..d31, and 1/(r*s) - 66 = 44 from
+* d31 to RBOT. A new r changes only that bottom leg (a unit is l = 3.2 um
+* plus about 1.12 um of end resistance). At mid trim (TRIM 16) the
+* replica chord target is 10*r = 4.545, which centres the stage gain
+* between the slow and fast corners with the NMOS top-plate switches.
 XRD1   VREFP TGTP  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD2   TGTP  u1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD3   u1    u2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -272,82 +274,82 @@ XRD31  u29   u30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD32  u30   u31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD33  u31   u32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD34  u32   u33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD35  u33   u34   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD36  u34   u35   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD37  u35   u36   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD38  u36   u37   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD39  u37   u38   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD40  u38   u39   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD41  u39   u40   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD42  u40   u41   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD43  u41   d0    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD44  d0    d1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD45  d1    d2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD46  d2    d3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD47  d3    d4    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD48  d4    d5    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD49  d5    d6    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD50  d6    d7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD51  d7    d8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD52  d8    d9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD53  d9    d10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD54  d10   d11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD55  d11   d12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD56  d12   d13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD57  d13   d14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD58  d14   d15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD59  d15   v1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD60  v1    v2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD61  v2    v3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD62  v3    v4    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD63  v4    v5    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD64  v5    v6    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD65  v6    v7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD66  v7    v8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD67  v8    v9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD68  v9    v10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD69  v10   v11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD70  v11   v12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD71  v12   v13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD72  v13   v14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD73  v14   v15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD74  v15   v16   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD75  v16   v17   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD76  v17   v18   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD77  v18   v19   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD78  v19   v20   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD79  v20   v21   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD80  v21   v22   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD81  v22   v23   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD82  v23   v24   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD83  v24   v25   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD84  v25   v26   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD85  v26   v27   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD86  v27   v28   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD87  v28   v29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD88  v29   v30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD89  v30   v31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD90  v31   v32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD91  v32   v33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD92  v33   v34   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD93  v34   v35   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD94  v35   v36   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD95  v36   v37   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD96  v37   v38   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD97  v38   v39   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD98  v39   v40   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD99  v40   v41   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD100 v41   v42   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD101 v42   v43   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD102 v43   v44   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD103 v44   v45   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD104 v45   v46   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD105 v46   v47   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD106 v47   v48   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD107 v48   v49   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD108 v49   v50   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD109 v50   v51   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD110 v51   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD35  u33   d0    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD36  d0    d1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD37  d1    d2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD38  d2    d3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD39  d3    d4    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD40  d4    d5    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD41  d5    d6    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD42  d6    d7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD43  d7    d8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD44  d8    d9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD45  d9    d10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD46  d10   d11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD47  d11   d12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD48  d12   d13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD49  d13   d14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD50  d14   d15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD51  d15   d16   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD52  d16   d17   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD53  d17   d18   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD54  d18   d19   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD55  d19   d20   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD56  d20   d21   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD57  d21   d22   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD58  d22   d23   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD59  d23   d24   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD60  d24   d25   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD61  d25   d26   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD62  d26   d27   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD63  d27   d28   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD64  d28   d29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD65  d29   d30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD66  d30   d31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD67  d31   v1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD68  v1    v2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD69  v2    v3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD70  v3    v4    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD71  v4    v5    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD72  v5    v6    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD73  v6    v7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD74  v7    v8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD75  v8    v9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD76  v9    v10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD77  v10   v11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD78  v11   v12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD79  v12   v13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD80  v13   v14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD81  v14   v15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD82  v15   v16   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD83  v16   v17   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD84  v17   v18   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD85  v18   v19   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD86  v19   v20   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD87  v20   v21   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD88  v21   v22   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD89  v22   v23   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD90  v23   v24   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD91  v24   v25   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD92  v25   v26   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD93  v26   v27   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD94  v27   v28   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD95  v28   v29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD96  v29   v30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD97  v30   v31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD98  v31   v32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD99  v32   v33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD100 v33   v34   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD101 v34   v35   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD102 v35   v36   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD103 v36   v37   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD104 v37   v38   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD105 v38   v39   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD106 v39   v40   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD107 v40   v41   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD108 v41   v42   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD109 v42   v43   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRD110 v43   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 
 * ----------------------------------------------------------------------
@@ -355,7 +357,7 @@ XRD110 v51   RBOT  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 * ----------------------------------------------------------------------
 * The taps sit near 0.93 V, where standard-threshold gates at slow and
 * -40 C are almost off, and TGTN then took microseconds to follow a wake.
-* Low-threshold switches keep the tree near 30 kohm at slow.
+* Low-threshold switches keep the five-level tree near 40 kohm at slow.
 * level 0, TRIM0
 XN00     d0    TRIMB0 m0_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP00     d0    TRIM0  m0_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -389,6 +391,38 @@ XN014    d14   TRIMB0 m0_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 a
 XP014    d14   TRIM0  m0_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN015    d15   TRIM0  m0_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP015    d15   TRIMB0 m0_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN016    d16   TRIMB0 m0_8  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP016    d16   TRIM0  m0_8  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN017    d17   TRIM0  m0_8  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP017    d17   TRIMB0 m0_8  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN018    d18   TRIMB0 m0_9  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP018    d18   TRIM0  m0_9  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN019    d19   TRIM0  m0_9  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP019    d19   TRIMB0 m0_9  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN020    d20   TRIMB0 m0_10 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP020    d20   TRIM0  m0_10 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN021    d21   TRIM0  m0_10 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP021    d21   TRIMB0 m0_10 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN022    d22   TRIMB0 m0_11 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP022    d22   TRIM0  m0_11 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN023    d23   TRIM0  m0_11 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP023    d23   TRIMB0 m0_11 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN024    d24   TRIMB0 m0_12 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP024    d24   TRIM0  m0_12 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN025    d25   TRIM0  m0_12 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP025    d25   TRIMB0 m0_12 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN026    d26   TRIMB0 m0_13 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP026    d26   TRIM0  m0_13 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN027    d27   TRIM0  m0_13 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP027    d27   TRIMB0 m0_13 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN028    d28   TRIMB0 m0_14 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP028    d28   TRIM0  m0_14 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN029    d29   TRIM0  m0_14 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP029    d29   TRIMB0 m0_14 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN030    d30   TRIMB0 m0_15 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP030    d30   TRIM0  m0_15 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN031    d31   TRIM0  m0_15 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP031    d31   TRIMB0 m0_15 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 1, TRIM1
 XN10     m0_0  TRIMB1 m1_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -407,6 +441,22 @@ XN16     m0_6  TRIMB1 m1_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 a
 XP16     m0_6  TRIM1  m1_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN17     m0_7  TRIM1  m1_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP17     m0_7  TRIMB1 m1_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN18     m0_8  TRIMB1 m1_4  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP18     m0_8  TRIM1  m1_4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN19     m0_9  TRIM1  m1_4  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP19     m0_9  TRIMB1 m1_4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN110    m0_10 TRIMB1 m1_5  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP110    m0_10 TRIM1  m1_5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN111    m0_11 TRIM1  m1_5  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP111    m0_11 TRIMB1 m1_5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN112    m0_12 TRIMB1 m1_6  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP112    m0_12 TRIM1  m1_6  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN113    m0_13 TRIM1  m1_6  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP113    m0_13 TRIMB1 m1_6  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN114    m0_14 TRIMB1 m1_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP114    m0_14 TRIM1  m1_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN115    m0_15 TRIM1  m1_7  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP115    m0_15 TRIMB1 m1_7  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 2, TRIM2
 XN20     m1_0  TRIMB2 m2_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -417,11 +467,29 @@ XN22     m1_2  TRIMB2 m2_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 a
 XP22     m1_2  TRIM2  m2_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN23     m1_3  TRIM2  m2_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP23     m1_3  TRIMB2 m2_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN24     m1_4  TRIMB2 m2_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP24     m1_4  TRIM2  m2_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN25     m1_5  TRIM2  m2_2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP25     m1_5  TRIMB2 m2_2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN26     m1_6  TRIMB2 m2_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP26     m1_6  TRIM2  m2_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN27     m1_7  TRIM2  m2_3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP27     m1_7  TRIMB2 m2_3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 3, TRIM3
-XN30     m2_0  TRIMB3 TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP30     m2_0  TRIM3  TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN31     m2_1  TRIM3  TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP31     m2_1  TRIMB3 TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN30     m2_0  TRIMB3 m3_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP30     m2_0  TRIM3  m3_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN31     m2_1  TRIM3  m3_0  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP31     m2_1  TRIMB3 m3_0  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN32     m2_2  TRIMB3 m3_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP32     m2_2  TRIM3  m3_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN33     m2_3  TRIM3  m3_1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP33     m2_3  TRIMB3 m3_1  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level 4, TRIM4
+XN40     m3_0  TRIMB4 TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP40     m3_0  TRIM4  TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN41     m3_1  TRIM4  TGTN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP41     m3_1  TRIMB4 TGTN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ladder

@@ -9,7 +9,10 @@ from .transfer import RESIDUE_RANGE
 from .waves import MeasureError, entry, report
 
 TOP_GAIN = 3.9 * 1.015
-BUDGET_GAIN = 3.98
+
+# Highest gain before the trim acts: the power-on TRIM code puts a die at +3 sigma of the
+# mid-trim gain at or below it at the fast corner.
+RESET_GAIN = 3.98
 
 # Tracking, aperture and kickback (11 mV) plus comparator mismatch and pair
 # offset in quadrature (22.5 mV), from the range budget
@@ -44,37 +47,48 @@ def reach(c0, c1, c3, limit=RESIDUE_RANGE):
 def main():
     folder, header, netlist, vdd = probe.environment()
     session = probe.Session(folder, probe.deck(header, netlist, POINTS), "range")
+    runs = {}
+
+    def run(code):
+        if code not in runs:
+            (c0, gain, c3), (v, residue), targets = probe.measure(session, code, POINTS, vdd)
+            runs[code] = (c0, gain, c3, v, residue, targets)
+        return runs[code]
+
     try:
-        (c0, gain_mid, c3), (v, residue), targets = probe.measure(session, probe.MID_CODE, POINTS, vdd)
-        runs = {probe.MID_CODE: (c0, gain_mid, c3, v, residue)}
-        code = top_code(probe.predicted(gain_mid, targets))
-        if code != probe.MID_CODE:
-            (c0, gain, c3), (v, residue), _ = probe.measure(session, code, POINTS, vdd)
-            runs[code] = (c0, gain, c3, v, residue)
+        _, gain_mid, _, _, _, targets = run(probe.MID_CODE)
+        predicted = probe.predicted(gain_mid, targets)
+        top = top_code(predicted)
+        reset = top_code(predicted, RESET_GAIN)
+        run(top)
+        run(reset)
     finally:
         session.close()
 
     fit = len(probe.FIT_POINTS)
-    for number, (c0, gain, c3, v, residue) in runs.items():
+    for number, (c0, gain, c3, v, residue, _) in sorted(runs.items()):
         print(f"# code {number}: gain {gain:.4f}, cubic {c3:.3f}, reach {1e3 * reach(c0, gain, c3):.2f} mV")
         for level, value in zip(v[fit:], residue[fit:]):
             print(f"#   v {1e3 * level:8.2f} mV  residue {1e3 * value:8.2f} mV")
 
-    top = runs[code]
-    report("gain_mid", gain_mid)
-    report("code_top", float(code))
-    report("gain_top", top[1])
-    report("edge_input_mv", 1e3 * float(np.max(np.abs(top[3][fit:]))))
-    report("reach_mv", 1e3 * min(reach(c0, gain, c3) for c0, gain, c3, _, _ in runs.values()))
-    report("peak_residue_mv", 1e3 * max(float(np.max(np.abs(residue[fit:]))) for *_, residue in runs.values()))
+    # A die at the reset gain is the code just below it, its transfer scaled up to that gain
+    # with the compression kept in proportion (a step of at most 2%).
+    c0, gain, c3, v, residue, _ = runs[reset]
+    scale = RESET_GAIN / gain
+    edge = float(np.max(np.abs(v[fit:])))
+    peak_reset = max(abs(c0 + scale * (gain * level + c3 * level**3)) for level in (edge, -edge))
+    peak_top = float(np.max(np.abs(runs[top][4][fit:])))
 
-    # the range budget allows 3.98 at mid trim before the trim acts: the top code's transfer
-    # scaled to that gain, compression kept in proportion
-    c0, gain, c3 = top[0], top[1], top[2]
-    scale = BUDGET_GAIN / gain
-    edge = float(np.max(np.abs(top[3][fit:])))
-    scaled = max(abs(c0 + scale * (gain * level + c3 * level**3)) for level in (edge, -edge))
-    report("peak_residue_398_mv", 1e3 * scaled)
+    report("gain_mid", gain_mid)
+    report("code_top", float(top))
+    report("gain_top", runs[top][1])
+    report("code_reset_bound", float(reset))
+    report("gain_reset_bound", gain)
+    report("edge_input_mv", 1e3 * float(np.max(np.abs(runs[top][3][fit:]))))
+    report("reach_mv", 1e3 * min(reach(*runs[code][:3]) for code in (top, reset)))
+    report("peak_residue_top_mv", 1e3 * peak_top)
+    report("peak_residue_reset_mv", 1e3 * peak_reset)
+    report("peak_residue_mv", 1e3 * max(peak_top, peak_reset))
 
 
 if __name__ == "__main__":

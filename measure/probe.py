@@ -19,8 +19,13 @@ EDGE = 0.5e-9
 INPUT_DELAY = 2e-9
 CODE_DELAY = 1e-9
 READ_LEAD = 1e-9
-CODES = 16
-MID_CODE = 8
+CODES = 32
+MID_CODE = 16
+TRIM_BITS = 5
+
+# power-on TRIM code of hebline_digital (its TRIM_RESET), which puts a die at +3 sigma of the
+# mid-trim gain row at or below 3.98 at the fast corner
+RESET_CODE = 7
 
 # fit points (Vin, D, t) at +a, -a, +b and -b on the amplifier input. The loops start from
 # their operating point, so the first conversion needs no warm-up (0.04 mV apart at tt).
@@ -87,10 +92,10 @@ def check_trim(code):
 
 
 def trim_sources(code):
-    """TRIM3..0 held at a code by DC sources."""
+    """TRIM4..0 held at a code by DC sources."""
     check_trim(code)
     return "\n".join(f"vtrim{bit} trim{bit}_src 0 {{vdd}}" if code >> bit & 1 else f"vtrim{bit} trim{bit}_src 0 0"
-                     for bit in range(4))
+                     for bit in range(TRIM_BITS))
 
 
 def read_conversions(label, points, period=PERIOD, track=TRACK):
@@ -133,7 +138,7 @@ def deck(header, netlist, points, period=PERIOD, track=TRACK):
 
 def set_trim(code, vdd):
     check_trim(code)
-    return [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+    return [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
 
 
 def targets(label):

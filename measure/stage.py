@@ -5,15 +5,16 @@
 import numpy as np
 
 from .conversions import COLUMNS, conversions
+from .probe import TRIM_BITS
 from .transfer import error_lsb, reconstruct
 from .waves import MeasureError, entry, read_table, report, run_dir, sample, supply
 
 WARM_UP = 2
-TRIM_COLUMNS = [f"trim{bit}" for bit in range(4)]
+TRIM_COLUMNS = [f"trim{bit}" for bit in range(TRIM_BITS)]
 
 
 def trim_code(table, instants, vdd):
-    """The TRIM[3:0] code at the given instants, which must stay one code for one fit."""
+    """The TRIM[4:0] code at the given instants, which must stay one code for one fit."""
     bits = [sample(table["time"], table[name], instants) > vdd / 2 for name in TRIM_COLUMNS]
     codes = sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
     if np.any(codes != codes[0]):

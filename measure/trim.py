@@ -9,7 +9,7 @@ from .waves import MeasureError, entry, report
 
 TARGET = 3.9
 WINDOW = 0.015
-MOVES = 3
+MOVES = 4
 
 
 def pick(predicted_gains, target=TARGET):
@@ -24,14 +24,15 @@ def inside(gain, target=TARGET, window=WINDOW):
     return abs(gain / target - 1) <= window
 
 
-def search(measure):
+def search(measure, start=probe.RESET_CODE):
     """Moves TRIM as the estimator's outer loop does, only while the gain lies outside the window.
 
-    measure(code) returns the stage gain and the replica targets at that code. Each move goes
-    to the code that the targets predict from the last measured gain. Returns the codes
-    visited with their gains, and the targets of the first run.
+    measure(code) returns the stage gain and the replica targets at that code. The search
+    starts at the power-on code, and each move goes to the code that the targets predict from
+    the last measured gain. Returns the codes visited with their gains, and the targets of the
+    first run.
     """
-    code = probe.MID_CODE
+    code = start
     gain, targets = measure(code)
     visited = [(code, gain)]
     for _ in range(MOVES):
@@ -52,31 +53,32 @@ def main():
     # A looser relative tolerance moved a mismatch sample's gain by 0.04% and took 45% less time,
     # against a trim window of 1.5%.
     session.send(["option reltol=1e-3"])
-    first = {}
+    measured = {}
 
     def measure(code):
-        (_, gain, cubic), _, targets = probe.measure(session, code, probe.FIT_POINTS, vdd)
-        first.setdefault("cubic", cubic)
+        if code not in measured:
+            (_, gain, cubic), _, targets = probe.measure(session, code, probe.FIT_POINTS, vdd)
+            measured[code] = (gain, cubic, targets)
+        gain, _, targets = measured[code]
         return gain, targets
 
     try:
         visited, targets = search(measure)
+        gain_mid, _ = measure(probe.MID_CODE)
     finally:
         session.close()
-    gain_mid = visited[0][1]
     gains = probe.predicted(gain_mid, targets)
     for index, gain in enumerate(gains):
         print(f"# code {index:2d}  target {1e3 * targets[index]:8.3f} mV  predicted gain {gain:.4f}")
     for code, gain in visited:
-        print(f"# measured at code {code:2d}: gain {gain:.4f}")
+        print(f"# search at code {code:2d}: gain {gain:.4f}")
 
-    for index, gain in enumerate(gains):
-        report(f"gain_code{index}", float(gain))
     steps = 100 * (gains[1:] / gains[:-1] - 1)
     report("step_min_pct", float(np.min(steps)))
     report("step_max_pct", float(np.max(steps)))
     report("gain_mid", gain_mid)
-    report("cubic_mid", first["cubic"])
+    report("cubic_mid", measured[probe.MID_CODE][1])
+    report("gain_reset", measured[probe.RESET_CODE][0])
     report("code", float(visited[-1][0]))
     report("moves", float(len(visited) - 1))
     report("gain_trimmed", visited[-1][1])

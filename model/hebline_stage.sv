@@ -8,7 +8,7 @@ module hebline_stage_model (
     input  logic       clk,
     input  logic       en,
     input  logic       dither,
-    input  logic [3:0] trim,
+    input  logic [4:0] trim,
     input  real        vin,
     input  real        vin_rate,
     output logic [6:1] therm,
@@ -20,7 +20,7 @@ module hebline_stage_model (
     // ------------------------------------------------------------------
     real vref         = 0.5;       // V, VREFP - VREFN
     real beta         = 0.859;     // top-plate step per input step
-    real gain_mid     = 4.51;      // V/V on the top-plate voltage, TRIM 8
+    real gain_mid     = 4.51;      // V/V on the top-plate voltage, TRIM 16
     real cubic        = -15.0;     // 1/V^2 on the top-plate voltage
     real offset       = 0.0;       // V at the residue
     real dither_scale = 1.0;       // dither step in units of Vr/16
@@ -29,13 +29,13 @@ module hebline_stage_model (
     real track_b3     = 0.0;       // 1/V^2
     real track_omega  = 2.9452e7;  // rad/s, tone of the tracking run
     real noise_rms    = 0.0;       // V, input-referred
-    real trim_ratio [0:15];
+    real trim_ratio [0:31];
     real threshold_offset [1:6];
     integer seed      = 1;
 
     initial begin
-        for (int code = 0; code < 16; code++)
-            trim_ratio[code] = (42.0 + code) / 50.0;
+        for (int code = 0; code < 32; code++)
+            trim_ratio[code] = (34.0 + code) / 50.0;
         for (int index = 1; index <= 6; index++)
             threshold_offset[index] = 0.0;
     end
@@ -57,7 +57,7 @@ module hebline_stage_model (
         else if (name == "track_omega")  track_omega = value;
         else if (name == "noise_rms")    noise_rms = value;
         else if (name == "seed")         seed = $rtoi(value);
-        else if ($sscanf(name, "trim_ratio%d", index) == 1 && index >= 0 && index < 16)
+        else if ($sscanf(name, "trim_ratio%d", index) == 1 && index >= 0 && index < 32)
             trim_ratio[index] = value;
         else if ($sscanf(name, "threshold_offset%d", index) == 1 && index >= 1 && index <= 6)
             threshold_offset[index] = value;
@@ -113,7 +113,7 @@ module hebline_stage_model (
         return bits;
     endfunction
 
-    function automatic real amplify(input real top_voltage, input logic [3:0] trim_code);
+    function automatic real amplify(input real top_voltage, input logic [4:0] trim_code);
         return offset + gain_mid * trim_ratio[trim_code]
                       * (top_voltage + cubic * top_voltage * top_voltage * top_voltage);
     endfunction

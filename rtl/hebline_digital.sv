@@ -4,14 +4,16 @@
 
 `timescale 1ns/1ps
 
-module hebline_digital (
+module hebline_digital #(
+    parameter logic [4:0] TRIM_RESET = 5'd16
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        EN,
     input  logic [6:1]  THERM,
     input  logic [7:0]  BACKEND,
     output logic        DITHER,
-    output logic [3:0]  TRIM,
+    output logic [4:0]  TRIM,
     output logic [11:0] DOUT
 );
 
@@ -269,11 +271,11 @@ module hebline_digital (
     // ------------------------------------------------------------------
     // A move holds the loops, forms w1 q and w3 q3 bit-serially over 13
     // conversions, steps TRIM, and scales w1 by the nominal step ratio
-    // (42 + K_old)/(42 + K_new) = 1 -/+ q and w3 by its cube two
+    // (34 + K_old)/(34 + K_new) = 1 -/+ q and w3 by its cube two
     // conversions later, when the first code at the new gain reaches the
     // datapath.
     logic        trim_up, trim_down, trim_start, trim_count, block_end;
-    logic [3:0]  trim_next;
+    logic [4:0]  trim_next;
     logic [15:0] step_q1, step_q3;
     logic [14:0] block_count;
     logic [29:0] block_sum, block_total;
@@ -286,8 +288,8 @@ module hebline_digital (
     assign trim_count    = adapt && gear_count >= TRIM_FROM && !trim_busy;
     assign block_end     = block_count == 15'h7FFF;
     assign block_total   = block_sum + 30'(w1);
-    assign trim_down     = block_total[29:15] < W1_GAIN_HIGH && TRIM != 4'd0;
-    assign trim_up       = block_total[29:15] > W1_GAIN_LOW && TRIM != 4'd15;
+    assign trim_down     = block_total[29:15] < W1_GAIN_HIGH && TRIM != 5'd0;
+    assign trim_up       = block_total[29:15] > W1_GAIN_LOW && TRIM != 5'd31;
     assign trim_busy     = trim_phase != 5'd0;
     assign trim_start    = trim_count && block_end && (trim_up || trim_down);
 
@@ -302,51 +304,75 @@ module hebline_digital (
     assign trim_step_now = trim_phase == 5'd14;
     assign trim_apply    = trim_phase == 5'd16;
 
-    // q = 1/(42 + K_new) at LSB 2^-16
+    // q = 1/(34 + K_new) at LSB 2^-16
     always_comb
         case (trim_next)
-            4'd0:  step_q1 = 16'd1560;   4'd1:  step_q1 = 16'd1524;
-            4'd2:  step_q1 = 16'd1489;   4'd3:  step_q1 = 16'd1456;
-            4'd4:  step_q1 = 16'd1425;   4'd5:  step_q1 = 16'd1394;
-            4'd6:  step_q1 = 16'd1365;   4'd7:  step_q1 = 16'd1337;
-            4'd8:  step_q1 = 16'd1311;   4'd9:  step_q1 = 16'd1285;
-            4'd10: step_q1 = 16'd1260;   4'd11: step_q1 = 16'd1237;
-            4'd12: step_q1 = 16'd1214;   4'd13: step_q1 = 16'd1192;
-            4'd14: step_q1 = 16'd1170;   default: step_q1 = 16'd1150;
+            5'd0:    step_q1 = 16'd1928;       5'd1:    step_q1 = 16'd1872;
+            5'd2:    step_q1 = 16'd1820;       5'd3:    step_q1 = 16'd1771;
+            5'd4:    step_q1 = 16'd1725;       5'd5:    step_q1 = 16'd1680;
+            5'd6:    step_q1 = 16'd1638;       5'd7:    step_q1 = 16'd1598;
+            5'd8:    step_q1 = 16'd1560;       5'd9:    step_q1 = 16'd1524;
+            5'd10:   step_q1 = 16'd1489;       5'd11:   step_q1 = 16'd1456;
+            5'd12:   step_q1 = 16'd1425;       5'd13:   step_q1 = 16'd1394;
+            5'd14:   step_q1 = 16'd1365;       5'd15:   step_q1 = 16'd1337;
+            5'd16:   step_q1 = 16'd1311;       5'd17:   step_q1 = 16'd1285;
+            5'd18:   step_q1 = 16'd1260;       5'd19:   step_q1 = 16'd1237;
+            5'd20:   step_q1 = 16'd1214;       5'd21:   step_q1 = 16'd1192;
+            5'd22:   step_q1 = 16'd1170;       5'd23:   step_q1 = 16'd1150;
+            5'd24:   step_q1 = 16'd1130;       5'd25:   step_q1 = 16'd1111;
+            5'd26:   step_q1 = 16'd1092;       5'd27:   step_q1 = 16'd1074;
+            5'd28:   step_q1 = 16'd1057;       5'd29:   step_q1 = 16'd1040;
+            5'd30:   step_q1 = 16'd1024;       default: step_q1 = 16'd1008;
         endcase
 
     // q3 = |(1 -/+ q)^3 - 1| at LSB 2^-16
     always_comb
         case ({move_down, trim_next})
-            5'h01: step_q3 = 16'd4467;   5'h02: step_q3 = 16'd4368;
-            5'h03: step_q3 = 16'd4273;   5'h04: step_q3 = 16'd4182;
-            5'h05: step_q3 = 16'd4095;   5'h06: step_q3 = 16'd4011;
-            5'h07: step_q3 = 16'd3931;   5'h08: step_q3 = 16'd3854;
-            5'h09: step_q3 = 16'd3780;   5'h0A: step_q3 = 16'd3709;
-            5'h0B: step_q3 = 16'd3640;   5'h0C: step_q3 = 16'd3574;
-            5'h0D: step_q3 = 16'd3510;   5'h0E: step_q3 = 16'd3449;
-            5'h0F: step_q3 = 16'd3389;   5'h10: step_q3 = 16'd4793;
-            5'h11: step_q3 = 16'd4679;   5'h12: step_q3 = 16'd4571;
-            5'h13: step_q3 = 16'd4467;   5'h14: step_q3 = 16'd4368;
-            5'h15: step_q3 = 16'd4273;   5'h16: step_q3 = 16'd4182;
-            5'h17: step_q3 = 16'd4095;   5'h18: step_q3 = 16'd4011;
-            5'h19: step_q3 = 16'd3931;   5'h1A: step_q3 = 16'd3854;
-            5'h1B: step_q3 = 16'd3780;   5'h1C: step_q3 = 16'd3709;
-            5'h1D: step_q3 = 16'd3640;   5'h1E: step_q3 = 16'd3574;
+            6'h01:   step_q3 = 16'd5458;       6'h02:   step_q3 = 16'd5311;
+            6'h03:   step_q3 = 16'd5171;       6'h04:   step_q3 = 16'd5039;
+            6'h05:   step_q3 = 16'd4913;       6'h06:   step_q3 = 16'd4793;
+            6'h07:   step_q3 = 16'd4679;       6'h08:   step_q3 = 16'd4571;
+            6'h09:   step_q3 = 16'd4467;       6'h0A:   step_q3 = 16'd4368;
+            6'h0B:   step_q3 = 16'd4273;       6'h0C:   step_q3 = 16'd4182;
+            6'h0D:   step_q3 = 16'd4095;       6'h0E:   step_q3 = 16'd4011;
+            6'h0F:   step_q3 = 16'd3931;       6'h10:   step_q3 = 16'd3854;
+            6'h11:   step_q3 = 16'd3780;       6'h12:   step_q3 = 16'd3709;
+            6'h13:   step_q3 = 16'd3640;       6'h14:   step_q3 = 16'd3574;
+            6'h15:   step_q3 = 16'd3510;       6'h16:   step_q3 = 16'd3449;
+            6'h17:   step_q3 = 16'd3389;       6'h18:   step_q3 = 16'd3332;
+            6'h19:   step_q3 = 16'd3276;       6'h1A:   step_q3 = 16'd3222;
+            6'h1B:   step_q3 = 16'd3171;       6'h1C:   step_q3 = 16'd3120;
+            6'h1D:   step_q3 = 16'd3071;       6'h1E:   step_q3 = 16'd3024;
+            6'h1F:   step_q3 = 16'd2978;       6'h20:   step_q3 = 16'd5954;
+            6'h21:   step_q3 = 16'd5779;       6'h22:   step_q3 = 16'd5614;
+            6'h23:   step_q3 = 16'd5459;       6'h24:   step_q3 = 16'd5311;
+            6'h25:   step_q3 = 16'd5172;       6'h26:   step_q3 = 16'd5039;
+            6'h27:   step_q3 = 16'd4913;       6'h28:   step_q3 = 16'd4793;
+            6'h29:   step_q3 = 16'd4679;       6'h2A:   step_q3 = 16'd4571;
+            6'h2B:   step_q3 = 16'd4467;       6'h2C:   step_q3 = 16'd4368;
+            6'h2D:   step_q3 = 16'd4273;       6'h2E:   step_q3 = 16'd4182;
+            6'h2F:   step_q3 = 16'd4095;       6'h30:   step_q3 = 16'd4011;
+            6'h31:   step_q3 = 16'd3931;       6'h32:   step_q3 = 16'd3854;
+            6'h33:   step_q3 = 16'd3780;       6'h34:   step_q3 = 16'd3709;
+            6'h35:   step_q3 = 16'd3640;       6'h36:   step_q3 = 16'd3574;
+            6'h37:   step_q3 = 16'd3510;       6'h38:   step_q3 = 16'd3449;
+            6'h39:   step_q3 = 16'd3389;       6'h3A:   step_q3 = 16'd3332;
+            6'h3B:   step_q3 = 16'd3276;       6'h3C:   step_q3 = 16'd3223;
+            6'h3D:   step_q3 = 16'd3171;       6'h3E:   step_q3 = 16'd3120;
             default: step_q3 = 16'd0;
         endcase
 
     // phases 1 to 13 take the bits of q and q3 from the top
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
-            TRIM       <= 4'd8;
-            trim_next  <= 4'd8;
+            TRIM       <= TRIM_RESET;
+            trim_next  <= TRIM_RESET;
             move_down  <= 1'b0;
             trim_phase <= 5'd0;
             product1   <= 27'd0;
             product3   <= 24'sd0;
         end else if (trim_start) begin
-            trim_next  <= trim_down ? TRIM - 4'd1 : TRIM + 4'd1;
+            trim_next  <= trim_down ? TRIM - 5'd1 : TRIM + 5'd1;
             move_down  <= trim_down;
             trim_phase <= 5'd1;
             product1   <= 27'd0;

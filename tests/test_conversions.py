@@ -19,7 +19,7 @@ PERIOD = 100e-9
 THRESHOLDS = np.array([-5, -3, -1, 1, 3, 5]) * 0.5 / 8
 
 
-def clocked(levels, dither_bits, gain=3.9, cubic=-0.5, step=0.2e-9, gains=None, trim=8):
+def clocked(levels, dither_bits, gain=3.9, cubic=-0.5, step=0.2e-9, gains=None, trim=16):
     """A record of len(levels) conversions: CLK high tracks, falls at 50 ns into each period.
 
     DITHER and TRIM change at the rising edge that starts each period, as the logic drives them.
@@ -44,7 +44,7 @@ def clocked(levels, dither_bits, gain=3.9, cubic=-0.5, step=0.2e-9, gains=None, 
     for k in range(6):
         table[f"therm{k + 1}"] = np.where(phase >= 51e-9, therm[:, k] * VDD, 0.0)
     codes = np.broadcast_to(np.asarray(trim), (count,))[index]
-    for bit in range(4):
+    for bit in range(5):
         table[f"trim{bit}"] = ((codes >> bit) & 1) * VDD
     return table
 
@@ -80,12 +80,12 @@ def test_trim_code_reads_bit_weights():
 
 
 def test_trim_that_moves_fails():
-    table = clocked([0.1, -0.3, 0.2], [1, 0, 1], trim=[8, 8, 9])
+    table = clocked([0.1, -0.3, 0.2], [1, 0, 1], trim=[16, 16, 17])
     samples = conversions(table, VDD)
-    with pytest.raises(MeasureError, match="TRIM moved from code 8 to 9"):
+    with pytest.raises(MeasureError, match="TRIM moved from code 16 to 17"):
         trim_code(table, samples["ends"], VDD)
-    table = clocked([0.1, -0.3, 0.2], [1, 0, 1], trim=[9, 8, 8])
-    with pytest.raises(MeasureError, match="TRIM moved from code 9 to 8"):
+    table = clocked([0.1, -0.3, 0.2], [1, 0, 1], trim=[17, 16, 16])
+    with pytest.raises(MeasureError, match="TRIM moved from code 17 to 16"):
         trim_code(table, samples["ends"], VDD)
 
 
@@ -127,7 +127,7 @@ def test_stage_post_end_to_end(tmp_path):
     assert float(figures["gain"]) == pytest.approx(3.9, rel=1e-3)
     assert float(figures["error_lsb"]) < 0.05
     assert float(figures["conversions"]) == 40
-    assert float(figures["trim_code"]) == 8
+    assert float(figures["trim_code"]) == 16
 
 
 def test_stage_post_fails_without_trim_columns(tmp_path):

@@ -25,12 +25,12 @@ def test_therm_bits_follow_the_code():
 
 
 def test_trim_sources_hold_every_code():
-    for code in range(16):
+    for code in range(32):
         text = probe.trim_sources(code)
-        high = [bit for bit in range(4) if f"vtrim{bit} trim{bit}_src 0 {{vdd}}" in text]
+        high = [bit for bit in range(5) if f"vtrim{bit} trim{bit}_src 0 {{vdd}}" in text]
         assert sum(1 << bit for bit in high) == code
     with pytest.raises(MeasureError):
-        probe.trim_sources(16)
+        probe.trim_sources(32)
 
 
 def test_edge_points_reach_the_budget_on_both_sides():
@@ -96,14 +96,14 @@ def test_a_missing_residue_fails():
 
 
 def test_predicted_gains_scale_with_the_target():
-    targets = np.linspace(0.42, 0.57, 16)
+    targets = np.linspace(0.34, 0.65, 32)
     gains = probe.predicted(3.9, targets)
     assert gains[probe.MID_CODE] == pytest.approx(3.9)
-    assert gains[0] == pytest.approx(3.9 * 0.42 / targets[8])
+    assert gains[0] == pytest.approx(3.9 * 0.34 / targets[16])
     with pytest.raises(MeasureError):
         probe.predicted(3.9, -targets)
     with pytest.raises(MeasureError):
-        probe.predicted(3.9, targets[:8])
+        probe.predicted(3.9, targets[:16])
 
 
 # ----------------------------------------------------------------------
@@ -111,20 +111,20 @@ def test_predicted_gains_scale_with_the_target():
 # ----------------------------------------------------------------------
 
 def test_pick_finds_the_nearest_code_in_either_order():
-    rising = 3.9 * (1 + 0.02 * (np.arange(16) - 10))
+    rising = 3.9 * (1 + 0.02 * (np.arange(32) - 10))
     assert trim.pick(rising) == 10
-    assert trim.pick(rising[::-1]) == 5
+    assert trim.pick(rising[::-1]) == 21
     with pytest.raises(MeasureError):
         trim.pick(rising[:4])
 
 
 def law(gain_mid, bias=0.0):
     """A stage whose gain follows its target, with a gain error that the prediction misses."""
-    targets = 0.2765 * (1 + 0.02 * (np.arange(16) - 8))
+    targets = 0.2275 * (34 + np.arange(32)) / 50
 
     def measure(code):
         measure.calls.append(code)
-        return gain_mid * targets[code] / targets[8] * (1 + bias * (code - 8)), targets
+        return gain_mid * targets[code] / targets[16] * (1 + bias * (code - 16)), targets
 
     measure.calls = []
     return measure
@@ -132,32 +132,41 @@ def law(gain_mid, bias=0.0):
 
 def test_search_holds_a_gain_inside_the_window():
     measure = law(3.93)
+    visited, _ = trim.search(measure, start=16)
+    assert visited == [(16, 3.93)]
+
+
+def test_search_moves_up_from_the_reset_code():
+    measure = law(3.887)
     visited, _ = trim.search(measure)
-    assert visited == [(8, 3.93)]
+    assert visited[0][0] == probe.RESET_CODE
+    assert visited[0][1] == pytest.approx(3.887 * (34 + probe.RESET_CODE) / 50)
+    assert visited[-1][0] == 16
+    assert trim.inside(visited[-1][1])
 
 
 @pytest.mark.parametrize("gain_mid", [3.5, 4.35])
 def test_search_moves_into_the_window_from_either_side(gain_mid):
-    visited, _ = trim.search(law(gain_mid))
+    visited, _ = trim.search(law(gain_mid), start=16)
     assert trim.inside(visited[-1][1])
-    assert (visited[-1][0] > 8) == (gain_mid < 3.9)
+    assert (visited[-1][0] > 16) == (gain_mid < 3.9)
 
 
 def test_search_corrects_a_missed_prediction():
     # the gain moves 0.5% more than the target each code, so one move falls short
-    visited, _ = trim.search(law(4.35, bias=-0.005))
+    visited, _ = trim.search(law(4.35, bias=-0.005), start=16)
     assert len(visited) >= 3
     assert trim.inside(visited[-1][1])
 
 
 def test_top_code_takes_the_highest_accepted_gain_in_either_order():
-    rising = np.linspace(3.6, 4.3, 16)
+    rising = np.linspace(3.6, 4.3, 32)
     accepted = rising <= overrange.TOP_GAIN
     expected = int(np.nonzero(accepted)[0][-1])
     assert overrange.top_code(rising) == expected
-    assert overrange.top_code(rising[::-1]) == 15 - expected
+    assert overrange.top_code(rising[::-1]) == 31 - expected
     with pytest.raises(MeasureError):
-        overrange.top_code(np.full(16, 4.2))
+        overrange.top_code(np.full(32, 4.2))
 
 
 def test_reach_of_a_linear_and_a_compressing_residue():
