@@ -5,9 +5,10 @@ Hebline Design Review Findings
 1. Scope
 ========
 
-The plan was reviewed twice before circuit work, and its second revision once more after
-the first whole-stage circuit, by reading the specification, the plan and the records of
-that circuit and working concrete cases by hand. No simulation was part of the reviews. Each
+The plan was reviewed twice before circuit work, its second revision once more after the
+first whole-stage circuit, and its third revision after the estimator, model and flow, by
+reading the specification, the plan and the records of the circuit and working concrete
+cases by hand. No simulation was part of the reviews. Each
 finding below is a case that fails the plan as first written, with the fix that was taken
 and the test or bench run that covers it in this release. A finding whose case is still open
 stands in ``signoff/pending``.
@@ -263,17 +264,18 @@ records of the first whole-stage circuit.
        SNDR run at slow.
      - medium
      - The gain at every TRIM code is taken from a run at each corner, for the model.
-     - ``model`` bench, whose stage takes the replica target at every TRIM code from its
-       own transfer run, so the outer loop acts in the tone as on silicon.
+     - ``model`` bench, whose stage takes the transistor gain at the lowest, power-on,
+       middle and highest TRIM codes from its own transfer runs (R28 widened TRIM to five
+       bits), so the outer loop acts in the tone as on silicon.
    * - R26
      - Before the trim acts the stage may sit at 3.98, where the inner worst case reaches
        the backend's 0.5 V unless the fast-corner compression stays.
      - low
      - The range is checked at the fast corner with the highest gain that the trim
        window accepts and inputs 33.5 mV past each threshold (tracking, comparator
-       mismatch and pair offset), and the peak is also scaled to a gain of 3.98.
-     - ``range`` bench at fast (row ``peak_residue_fast``, ``peak_residue_398_mv``
-       printed).
+       mismatch and pair offset), and at a gain of 3.98 (R29).
+     - ``range`` bench at fast (row ``peak_residue_fast`` on the larger of
+       ``peak_residue_top_mv`` and ``peak_residue_reset_mv``).
    * - R27
      - The settle bench stepped to 344 mV, not the largest nominal residue, and a time
        constant of 5 ns at slow needs about 30 ns before extraction adds capacitance.
@@ -284,3 +286,58 @@ records of the first whole-stage circuit.
        while the main tail drain recovers, so the 4.2 ns aim is missed in the tail.
      - ``settle`` bench at every corner on the extracted core (rows ``settling`` and
        ``settling_core``).
+
+5. Fourth review
+================
+
+The cases below came from a reading of the third revision of the plan, the specification,
+the earlier findings and the nine cell files, against the records of commit 7f52e2c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The replica pair's offset (about 5.6 mV against its 50 mV step, 11% of gain) and
+       the gain OTA's offset against its 227 mV target (several percent, because its
+       degenerated input pairs have a transconductance near 14 uS) spread the mid-trim
+       gain by 15% at one sigma, while a four-bit trim reaches -16% to +14%.
+     - high
+     - Separate budgets at one sigma: replica pair at most 8% (at most twice its area),
+       gain OTA at most 1.5%, load and target-divider resistors at most 1%. TRIM widened
+       to five bits, 2% a step, about -32% to +30%.
+     - ``midtrim`` bench over 50 samples at tt (row ``gain_mid_trim``, the mid-trim gain
+       within -30% to +28% of 3.9 at three sigma), its term figures in the gain mismatch
+       note, and ``make trim`` over the same samples.
+   * - R29
+     - A die at +3 sigma starts far above 3.98 at the fast corner and overranges the
+       backend at every power-up until the trim has moved.
+     - medium
+     - TRIM resets to the code that puts a die at +3 sigma at or below 3.98 at fast, and
+       the estimator's outer loop moves up from there.
+     - ``range`` bench at fast at the highest accepted gain and at 3.98 (row
+       ``peak_residue_fast``), the ``logic`` bench case that starts from the power-on
+       code, and the ``model`` bench, whose tone starts there (row ``sndr``).
+   * - R30
+     - The estimator stays powered through the sleep, and its leakage (about 34 uA at ff,
+       1.95 V and 100 C) is missing from the sleep budget.
+     - medium
+     - The stage's sleep row stays the analog stage's. The estimator's leakage and active
+       power are to be listed beside it from the flow's power report, and its cell count
+       brought to 4,000 or fewer.
+     - Not covered in this release: the flow bench does not yet print power, and the
+       estimator holds more than 4,000 cells. Listed in ``signoff/pending``.
+   * - R31
+     - A comparator that weighs each input against its own tap keeps two pairs a threshold
+       apart in common mode, so its thresholds follow the input common mode.
+     - medium
+     - A switched-capacitor input with one pair, whose tap charge is budgeted inside the
+       3 mV row.
+     - Not covered in this release. The rows ``threshold_cm`` (pending) and
+       ``threshold_vcm`` hold the present comparator, and the switched-capacitor input
+       comes with the input common-mode work.

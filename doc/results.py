@@ -72,17 +72,30 @@ def worst(row, values):
     return max(values) if "max" in row or "min" not in row else min(values)
 
 
+def within(row, value):
+    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+
+
+def band(records):
+    """True where the records are the two ends, mean - 3 sigma and mean + 3 sigma, of a mismatch row."""
+    return len(records) == 2 and all("3sigma of" in record["where"] for record in records)
+
+
+def number(record):
+    try:
+        return float(record["value"])
+    except ValueError:
+        sys.exit(f"results.py: {record['row']} at {record['where']}: not a number: {record['value']}")
+
+
 def cell(row, records, corner):
     """A row's worst figure at one corner, with the netlist it came from."""
     mine = [record for record in records if record["where"].split()[0].rstrip(",") == corner]
     if not mine:
         return ""
-    values = []
-    for record in mine:
-        try:
-            values.append(float(record["value"]))
-        except ValueError:
-            sys.exit(f"results.py: {record['row']} at {record['where']}: not a number: {record['value']}")
+    values = [number(record) for record in mine]
+    if band(mine) and "min" in row and "max" in row:
+        return f"{min(values):.4g} to {max(values):.4g} {source_of(row, mine)}"
     return f"{worst(row, values):.4g} {source_of(row, mine)}"
 
 
@@ -100,9 +113,7 @@ def status(name, row, records, listed):
         if row.get("stretch"):
             return "stretch, not built"
         return "pending, not built" if f"{name}:spec:{row['name']}" in listed else "not run"
-    values = [float(record["value"]) for record in records]
-    met = all(("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-              for value in [worst(row, values)])
+    met = all(within(row, number(record)) for record in records)
     if row.get("stretch"):
         return "stretch, " + ("met" if met else "missed")
     if met:
@@ -128,16 +139,17 @@ def table(build, configs):
 
 
 def spread(row, records):
-    """(min, typ, max, sources) of a row over the corners; typ is the tt figure."""
-    values, typical = [], ""
-    for record in records:
-        try:
-            value = float(record["value"])
-        except ValueError:
-            sys.exit(f"results.py: {record['row']} at {record['where']}: not a number: {record['value']}")
-        values.append(value)
-        if record["where"].split()[0].rstrip(",") == "tt":
-            typical = f"{value:.4g}" if typical == "" else f"{worst(row, [float(typical), value]):.4g}"
+    """(min, typ, max, sources) of a row over the corners.
+
+    typ is the tt figure, or the sample mean of a mismatch row, whose min and max are
+    then mean - 3 sigma and mean + 3 sigma.
+    """
+    values = [number(record) for record in records]
+    if band(records):
+        typical = f"{sum(values) / 2:.4g}"
+    else:
+        at_tt = [value for value, record in zip(values, records) if record["where"].split()[0].rstrip(",") == "tt"]
+        typical = f"{worst(row, at_tt):.4g}" if at_tt else ""
     return f"{min(values):.4g}", typical, f"{max(values):.4g}", source_of(row, records)
 
 
