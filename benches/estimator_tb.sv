@@ -18,11 +18,14 @@ module estimator_tb;
     localparam real ERROR_RMS_MAX   = 0.45e-3;  // V, DOUT against the held input
     localparam real ERROR_PEAK_MAX  = 1.25e-3;  // V
 
-    localparam real VREF      = 0.5;
-    localparam real BETA      = 0.859;
-    localparam int  WINDOW    = 16384;          // conversions averaged at the end of a case
-    localparam int  TRIM_FROM = 262144;         // TRIM moves only from here, at block ends
-    localparam int  HOLD_OFF  = 32;
+    localparam real VREF       = 0.5;
+    localparam real BETA       = 0.859;
+    localparam real TRIM_LOW   = 3.9 * 0.985;   // trim window on the stage gain
+    localparam real TRIM_HIGH  = 3.9 * 1.015;
+    localparam int  WINDOW     = 16384;         // conversions averaged at the end of a case
+    localparam int  SETTLE_MAX = 294912;        // last TRIM move by then, from the power-on code
+    localparam int  HOLD_OFF   = 32;
+    localparam int  LATENCY    = 4;             // rising edges from a conversion to its DOUT
 
     // ------------------------------------------------------------------
     // Stage, backend and logic
@@ -50,7 +53,7 @@ module estimator_tb;
     // ------------------------------------------------------------------
     int  failures = 0;
     int  conversion;
-    real held [4];
+    real held [8];
 
     function automatic real w1_value();
         return dut.w1_acc / 2.0 ** 32;
@@ -119,23 +122,22 @@ module estimator_tb;
     // Conversions
     // ------------------------------------------------------------------
     // One call is one conversion: the input is set just after the rising
-    // edge and held at the falling edge, and DOUT shows it three rising
+    // edge and held at the falling edge, and DOUT shows it LATENCY rising
     // edges later. DOUT is compared with the model's held input, which
     // carries the model's noise.
     real error_sum, error_peak, w1_sum, w3_sum;
     int  error_count, window_count;
-    bit  trim_moved;
 
     task automatic convert(input bit measure);
         real error;
         vin = next_input();
         #40 clk = 0;
         #50 clk = 1;
-        held[conversion % 4] = stage.held;
+        held[conversion % 8] = stage.held;
         #10;
         conversion++;
-        if (measure && conversion > 3) begin
-            error = dout_value() - held[(conversion - 3) % 4];
+        if (measure && conversion > LATENCY) begin
+            error = dout_value() - held[(conversion - LATENCY) % 8];
             error_sum += error * error;
             if (error < 0) error = -error;
             if (error > error_peak) error_peak = error;
@@ -185,22 +187,45 @@ module estimator_tb;
         count_down = 0;
     endtask
 
+    // ------------------------------------------------------------------
+    // Case runs
+    // ------------------------------------------------------------------
+    // TRIM is followed through a case: its code after reset, its moves,
+    // and whether the stage gain at TRIM leaves the trim window once inside.
+    int trim_start, trim_moves, trim_last_move;
+    bit trim_down_seen, trim_inside, trim_left;
+
+    function automatic bit in_window(input real gain, input int code);
+        real gain_at_code;
+        gain_at_code = gain * (34.0 + code) / 50.0;
+        return gain_at_code > TRIM_LOW && gain_at_code < TRIM_HIGH;
+    endfunction
+
     // runs a case and averages the last WINDOW conversions
     task automatic run_case(input string name, input real gain, input real cubic, input int conversions);
-        int trim_at_window;
+        int last_trim;
         $display("-- %s: c1 %.3f, c3 %.1f V^-2 at mid TRIM, %0d conversions", name, gain, cubic, conversions);
         setup_stage(gain, cubic);
         reset_logic();
-        trim_moved = 0;
-        while (conversion < conversions - WINDOW) begin
-            convert(0);
-            if (trim != 5'd16 && conversion < TRIM_FROM) trim_moved = 1;
-        end
-        trim_at_window = trim;
-        clear_window();
+        trim_start = trim;
+        last_trim = trim;
+        trim_moves = 0;
+        trim_last_move = 0;
+        trim_down_seen = 0;
+        trim_inside = in_window(gain, trim);
+        trim_left = 0;
         while (conversion < conversions) begin
-            convert(1);
-            if (trim != trim_at_window) trim_moved = 1;
+            if (conversion == conversions - WINDOW)
+                clear_window();
+            convert(conversion >= conversions - WINDOW);
+            if (trim != last_trim) begin
+                trim_moves++;
+                trim_last_move = conversion;
+                if (trim < last_trim) trim_down_seen = 1;
+                last_trim = trim;
+            end
+            if (in_window(gain, trim)) trim_inside = 1;
+            else if (trim_inside) trim_left = 1;
         end
     endtask
 
@@ -236,13 +261,17 @@ module estimator_tb;
                   (cubic_found - cubic * ratio) ** 2 <= (CUBIC_TOLERANCE * cubic * ratio) ** 2);
     endtask
 
+    // TRIM leaves the power-on code upward, settles in the window by
+    // SETTLE_MAX and holds there through the later block decisions
     task automatic check_trim(input string name, input int expected, input real gain);
-        real gain_at_trim;
-        gain_at_trim = gain * (34.0 + trim) / 50.0;
-        check($sformatf("%s: TRIM %0d, expected %0d, stage gain there %.4f", name, trim, expected, gain_at_trim),
-              trim == expected && gain_at_trim > 3.9 * 0.985 && gain_at_trim < 3.9 * 1.015);
-        check($sformatf("%s: TRIM held before conversion %0d and through the last %0d", name, TRIM_FROM, WINDOW),
-              !trim_moved);
+        check($sformatf("%s: TRIM %0d after reset, the power-on code %0d", name, trim_start, dut.TRIM_RESET),
+              trim_start == dut.TRIM_RESET);
+        check($sformatf("%s: TRIM %0d, expected %0d, stage gain there %.4f", name, trim, expected,
+                        gain * (34.0 + trim) / 50.0),
+              trim == expected && in_window(gain, trim));
+        check($sformatf("%s: %0d moves, all up, the last at conversion %0d (max %0d), none out of the window once in",
+                        name, trim_moves, trim_last_move, SETTLE_MAX),
+              !trim_down_seen && !trim_left && trim_last_move <= SETTLE_MAX);
     endtask
 
     // ------------------------------------------------------------------
@@ -299,26 +328,26 @@ module estimator_tb;
     initial begin
         // an ideal stage holds the cubic weight at zero
         run_case("ideal", 3.87, 0.0, 311296);
+        check_trim("ideal", 16, 3.87);
         check_coefficients("ideal", 3.87, 0.0, 1);
         check_output("ideal");
-        check_trim("ideal", 16, 3.87);
 
-        // a known gain and cubic inside the trim window
-        run_case("known", 3.93, -15.0, 311296);
-        check_coefficients("known", 3.93, -15.0, 0);
+        // a known gain and cubic
+        run_case("known", 3.90, -15.0, 311296);
+        check_trim("known", 16, 3.90);
+        check_coefficients("known", 3.90, -15.0, 0);
         check_output("known");
-        check_trim("known", 16, 3.93);
 
         // sleep with the clock stopped, then with the clock running
         check_wake("stopped-clock sleep", 0);
         check_wake("clocked sleep", 5);
 
         // mid-code gains outside the window; one code each lands inside
-        run_case("gain high", 4.149, -11.0, 378880);
+        run_case("gain high", 4.149, -11.0, 311296);
         check_trim("gain high", 13, 4.149);
         check_coefficients("gain high", 4.149, -11.0, 0);
 
-        run_case("gain low", 3.679, -11.0, 378880);
+        run_case("gain low", 3.679, -11.0, 311296);
         check_trim("gain low", 19, 3.679);
         check_coefficients("gain low", 3.679, -11.0, 0);
 

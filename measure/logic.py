@@ -21,6 +21,20 @@ BENCHES = [
 ]
 
 
+TRIM_RESET = re.compile(r"parameter\s+logic\s*\[4:0\]\s*TRIM_RESET\s*=\s*5'd(\d+)\s*[,)]")
+
+
+def trim_reset(text):
+    """The power-on TRIM code, the default of hebline_digital's TRIM_RESET parameter."""
+    found = TRIM_RESET.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"expected one TRIM_RESET default in the RTL, found {len(found)}")
+    code = int(found[0])
+    if not 0 <= code < 32:
+        raise MeasureError(f"TRIM_RESET {code} is outside 0..31")
+    return code
+
+
 def tools():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module hebline_digital #(
-    parameter logic [4:0] TRIM_RESET = 5'd16
+    parameter logic [4:0] TRIM_RESET = 5'd7
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -20,18 +20,29 @@ module hebline_digital #(
     // ------------------------------------------------------------------
     // Constants
     // ------------------------------------------------------------------
-    // Reset coefficients from the typical stage, r = c1 v + c3 v^3 with
+    // Coefficients of the typical stage at mid TRIM, r = c1 v + c3 v^3 with
     // c1 = 3.882 and c3 = -11.13 V^-2 (model bench fit at tt). Its series
     // inverse to third order is v = r/c1 - (c3/c1^4) r^3, so w1 = 1/c1 and
-    // w3 = -c3/c1^4.
-    localparam logic signed [33:0] W1_RESET  = 34'sd1106323037;   // 0.257586, LSB 2^-32
-    localparam logic signed [30:0] W3_RESET  = 31'sd210504047;    // 0.049012, LSB 2^-32
+    // w3 = -c3/c1^4. Reset scales them to the power-on code by the nominal
+    // gain ratio (34 + TRIM_RESET)/50, w1 by its inverse and w3 by its
+    // inverse cube.
+    localparam longint W1_MID      = 1106323037;   // 0.257586, LSB 2^-32
+    localparam longint W3_MID      = 210504047;    // 0.049012, LSB 2^-32
+    localparam longint RESET_UNITS = 34 + longint'(TRIM_RESET);
+
+    localparam logic signed [33:0] W1_RESET  = 34'(W1_MID * 50 / RESET_UNITS);
+    localparam logic signed [30:0] W3_RESET  = 31'(W3_MID * 125000 / (RESET_UNITS * RESET_UNITS * RESET_UNITS));
     localparam logic signed [29:0] M_RESET   = 30'sd22369621;     // 1.302e-3 V^2, LSB 2^-34
     localparam logic        [30:0] LFSR_SEED = 31'h2A5F_C3E1;
 
-    // trim window 3.9 +/- 1.5 % on 1/w1, LSB 2^-15
-    localparam logic [14:0] W1_GAIN_HIGH = 15'd8278;
-    localparam logic [14:0] W1_GAIN_LOW  = 15'd8530;
+    // gain limits on w1 at LSB 2^-15, as 3.9 times the factor
+    localparam logic [14:0] W1_FAR_HIGH   = 15'd8002;   // 1.05
+    localparam logic [14:0] W1_GAIN_HIGH  = 15'd8278;   // 1.015
+    localparam logic [14:0] W1_WALK_HIGH  = 15'd8319;   // 1.01
+    localparam logic [14:0] W1_WALK_LOW   = 15'd8487;   // 0.99
+    localparam logic [14:0] W1_GAIN_LOW   = 15'd8530;   // 0.985
+    localparam logic [14:0] W1_START_LOW  = 15'd8662;   // 0.97
+    localparam logic [14:0] W1_FAR_LOW    = 15'd8844;   // 0.95
 
     // dither step Vr/16, LSB 2^-16
     localparam logic signed [18:0] DITHER_STEP = 19'sd2048;
@@ -46,9 +57,28 @@ module hebline_digital #(
     localparam logic [19:0] GEAR7 = 20'd262144;
     localparam logic [19:0] GEAR8 = 20'd524288;
 
-    // TRIM decides on the mean of w1 over blocks of 2^15 conversions,
-    // from the seventh gear on
-    localparam logic [19:0] TRIM_FROM = GEAR7;
+    // TRIM decides on the mean of w1 over blocks of 2^15 conversions that
+    // start at the second gear: once at the first block's end, and at every
+    // block's end from the seventh gear on
+    localparam logic [19:0] WALK_FROM  = GEAR2;
+    localparam logic [19:0] EARLY_LAST = GEAR5;
+    localparam logic [19:0] TRIM_FROM  = GEAR7;
+
+    // ------------------------------------------------------------------
+    // Reset
+    // ------------------------------------------------------------------
+    // RST_N clears every register without a clock, and its release reaches
+    // them through two flops, so that the release is a timed path and not
+    // a 10 ns bound across some 300 reset pins. The LFSR alone takes RST_N
+    // itself, which keeps DITHER's sequence from the first edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
 
     // ------------------------------------------------------------------
     // Dither source, x^31 + x^28 + 1
@@ -73,7 +103,7 @@ module hebline_digital #(
     logic [4:0] trim_phase;
     logic       trim_busy, trim_step_now, trim_apply;
 
-    assign wake_n = RST_N & EN;
+    assign wake_n = reset_n & EN;
     assign adapt  = hold_count[5];
 
     always_ff @(posedge CLK or negedge wake_n)
@@ -88,23 +118,69 @@ module hebline_digital #(
     // ------------------------------------------------------------------
     // Gears
     // ------------------------------------------------------------------
+    // steps 2^(gain_shift - 16) and 2^(cubic_shift - 4), registered
+    // because they change only at a gear boundary
     logic [19:0] gear_count;
     logic        last_gear;
+    logic [3:0]  gain_shift;
+    logic [2:0]  cubic_shift;
 
     assign last_gear = gear_count == GEAR8;
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N)                     gear_count <= 20'd0;
-        else if (adapt && !last_gear)   gear_count <= gear_count + 20'd1;
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)                 gear_count <= 20'd0;
+        else if (adapt && !last_gear) gear_count <= gear_count + 20'd1;
+
+    always_ff @(posedge CLK)
+        if (gear_count < GEAR1)      begin gain_shift <= 4'd8; cubic_shift <= 3'd7; end
+        else if (gear_count < GEAR2) begin gain_shift <= 4'd8; cubic_shift <= 3'd6; end
+        else if (gear_count < GEAR3) begin gain_shift <= 4'd7; cubic_shift <= 3'd5; end
+        else if (gear_count < GEAR4) begin gain_shift <= 4'd6; cubic_shift <= 3'd4; end
+        else if (gear_count < GEAR5) begin gain_shift <= 4'd5; cubic_shift <= 3'd4; end
+        else if (gear_count < GEAR6) begin gain_shift <= 4'd4; cubic_shift <= 3'd3; end
+        else if (gear_count < GEAR7) begin gain_shift <= 4'd3; cubic_shift <= 3'd3; end
+        else if (!last_gear)         begin gain_shift <= 4'd2; cubic_shift <= 3'd2; end
+        else                         begin gain_shift <= 4'd1; cubic_shift <= 3'd1; end
+
+    // ------------------------------------------------------------------
+    // Capture
+    // ------------------------------------------------------------------
+    // Stage code and applied dither at the rising edge, inside the
+    // decisions' valid window, then held beside the backend code of the
+    // same conversion one edge later.
+    logic signed [2:0]  code_q, code_held;
+    logic               dither_up_q, dither_up_held, end_code_q, end_code_held;
+    logic [7:0]         backend_q;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            code_q         <= 3'sd0;
+            dither_up_q    <= 1'b1;
+            end_code_q     <= 1'b1;
+            code_held      <= 3'sd0;
+            dither_up_held <= 1'b1;
+            end_code_held  <= 1'b1;
+            backend_q      <= 8'd128;
+        end else begin
+            code_q         <= $signed(3'(THERM[1]) + 3'(THERM[2]) + 3'(THERM[3])
+                                    + 3'(THERM[4]) + 3'(THERM[5]) + 3'(THERM[6]) - 3'd3);
+            dither_up_q    <= !THERM[1] || (!THERM[6] && DITHER);
+            end_code_q     <= !THERM[1] || THERM[6];
+            code_held      <= code_q;
+            dither_up_held <= dither_up_q;
+            end_code_held  <= end_code_q;
+            backend_q      <= BACKEND;
+        end
 
     // ------------------------------------------------------------------
     // Correction and estimator
     // ------------------------------------------------------------------
-    // r = rho/512 with rho = 2 code - 255, odd and never zero, so the
-    // terms are formed on |rho| and take its sign at the end.
-    logic signed [2:0]  code_q, code_held;
-    logic               dither_up_q, dither_up_held, end_code_q, end_code_held;
-    logic [7:0]         backend_q;
+    // Three register stages, each under half the period at the slow
+    // Liberty: y from the backend code, then DOUT and the correlation
+    // terms, then the accumulators. The loops hold through a trim step,
+    // so only the first stage must see the scaled weights in time. The
+    // correlation registers have no reset, because nothing reads them
+    // before the hold-off ends.
     logic signed [33:0] w1_acc;
     logic signed [30:0] w3_acc;
     logic signed [29:0] m_acc;
@@ -124,77 +200,80 @@ module hebline_digital #(
     logic [26:0]        product1;
     logic signed [23:0] product3;
     logic               move_down;
-    logic [11:0]        dout_next;
-    logic               learn;
-    logic signed [33:0] w1_next;
-    logic signed [30:0] w3_next;
-    logic signed [29:0] m_next;
 
-    // Stage code and applied dither at the rising edge, inside the
-    // decisions' valid window, then held beside the backend code of the
-    // same conversion one edge later. The datapath works on registers
-    // alone, one conversion behind BACKEND.
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            code_q         <= 3'sd0;
-            dither_up_q    <= 1'b1;
-            end_code_q     <= 1'b1;
-            code_held      <= 3'sd0;
-            dither_up_held <= 1'b1;
-            end_code_held  <= 1'b1;
-            backend_q      <= 8'd128;
-        end else begin
-            code_q         <= $signed(3'(THERM[1]) + 3'(THERM[2]) + 3'(THERM[3])
-                                    + 3'(THERM[4]) + 3'(THERM[5]) + 3'(THERM[6]) - 3'd3);
-            dither_up_q    <= !THERM[1] || (!THERM[6] && DITHER);
-            end_code_q     <= !THERM[1] || THERM[6];
-            code_held      <= code_q;
-            dither_up_held <= dither_up_q;
-            end_code_held  <= end_code_q;
-            backend_q      <= BACKEND;
-        end
+    // stage 1 registers
+    logic signed [18:0] y_q;
+    logic signed [2:0]  code_y;
+    logic               dither_up_y, end_code_y;
 
-    always_comb begin : datapath
-        logic               negative, x_negative;
+    // stage 2 registers
+    logic [8:0]         x_mag_q;
+    logic               x_flip_q, end_code_x;
+    logic signed [10:0] weight_q;
+    logic signed [18:0] gain_error_q;
+    logic signed [21:0] cubic_part_q;
+
+    // y at LSB 2^-16 from w1 (2^-15) |rho| (2^-9) and w3 (2^-12) |r|^3 (2^-12).
+    // r = rho/512 with rho = 2 code - 255, odd and never zero, so the
+    // terms are formed on |rho| and take its sign at the end.
+    always_ff @(posedge CLK or negedge reset_n) begin : stage1
+        logic               negative;
         logic [6:0]         rho_index;
-        logic [8:0]         cube, x_mag;
+        logic [8:0]         cube;
         logic [22:0]        linear_term;
-        logic signed [19:0] cubic_term, x_weight;
+        logic signed [19:0] cubic_term;
         logic signed [24:0] y_sum;
-        logic signed [18:0] y, x, gain_error, x_shifted;
+        logic signed [18:0] y;
+
+        if (!reset_n) begin
+            y_q         <= 19'sd0;
+            code_y      <= 3'sd0;
+            dither_up_y <= 1'b1;
+            end_code_y  <= 1'b1;
+        end else begin
+            negative    = !backend_q[7];
+            rho_index   = negative ? ~backend_q[6:0] : backend_q[6:0];
+            cube        = cube_table[9*rho_index +: 9];
+            linear_term = w1 * {rho_index, 1'b1};
+            cubic_term  = w3 * $signed({1'b0, cube});
+            y_sum       = $signed({2'b00, linear_term}) + cubic_term + 25'sd128;
+            y           = 19'(y_sum >>> 8);
+            y_q         <= negative ? -y : y;
+            code_y      <= code_held;
+            dither_up_y <= dither_up_held;
+            end_code_y  <= end_code_held;
+        end
+    end
+
+    // output, LSB 2^-12 V, rounded half up and saturated
+    always_ff @(posedge CLK or negedge reset_n) begin : output_stage
+        logic signed [18:0] x;
         logic signed [15:0] dout_wide;
+
+        if (!reset_n) begin
+            DOUT <= 12'd0;
+        end else begin
+            x         = dither_up_y ? y_q - DITHER_STEP : y_q + DITHER_STEP;
+            dout_wide = code_y * 16'sd512 + 16'((x + 19'sd8) >>> 4);
+            if (dout_wide > 16'sd2047)       DOUT <= 12'h7FF;
+            else if (dout_wide < -16'sd2048) DOUT <= 12'h800;
+            else                             DOUT <= dout_wide[11:0];
+        end
+    end
+
+    always_ff @(posedge CLK) begin : stage2
+        logic               x_negative;
+        logic [8:0]         x_mag;
+        logic signed [18:0] x, x_shifted, gain_error;
         logic [17:0]        x_sq;
         logic signed [20:0] weight_wide;
-        logic signed [21:0] cubic_error;
-        logic signed [28:0] gain_leak;
         logic signed [10:0] weight;
-        logic [3:0]         gain_shift;
-        logic [2:0]         cubic_shift;
-        logic signed [34:0] w1_sum, scale1;
-        logic signed [31:0] w3_sum, scale3;
+        logic signed [28:0] gain_leak;
 
-        // y at LSB 2^-16 from w1 (2^-15) |rho| (2^-9) and w3 (2^-12) |r|^3 (2^-12).
-        // The block reads the accumulators rather than the w1 and w3 wires,
-        // so that Icarus evaluates it once a conversion.
-        negative    = !backend_q[7];
-        rho_index   = negative ? ~backend_q[6:0] : backend_q[6:0];
-        cube        = cube_table[9*rho_index +: 9];
-        linear_term = w1_acc[31:17] * {rho_index, 1'b1};
-        cubic_term  = $signed(w3_acc[30:20]) * $signed({1'b0, cube});
-        y_sum       = $signed({2'b00, linear_term}) + cubic_term + 25'sd128;
-        y           = 19'(y_sum >>> 8);
-        if (negative)
-            y = -y;
-        x = dither_up_held ? y - DITHER_STEP : y + DITHER_STEP;
-
-        // output, LSB 2^-12 V, rounded half up and saturated
-        dout_wide = code_held * 16'sd512 + 16'((x + 19'sd8) >>> 4);
-        if (dout_wide > 16'sd2047)       dout_next = 12'h7FF;
-        else if (dout_wide < -16'sd2048) dout_next = 12'h800;
-        else                             dout_next = dout_wide[11:0];
+        x = dither_up_y ? y_q - DITHER_STEP : y_q + DITHER_STEP;
 
         // gain error t y - Vr/16
-        gain_error = (dither_up_held ? y : -y) - DITHER_STEP;
+        gain_error = (dither_up_y ? y_q : -y_q) - DITHER_STEP;
 
         // weight x^2 - m at LSB 2^-16, |x| at LSB 2^-12 clamped to 0.125 V
         x_shifted   = x >>> 4;
@@ -206,103 +285,123 @@ module hebline_digital #(
         weight      = weight_wide > 21'sd1023  ? 11'sd1023 :
                       weight_wide < -21'sd1023 ? -11'sd1023 : weight_wide[10:0];
 
-        // cubic error t y weight = t x weight + (Vr/16) weight, LSB 2^-28
-        x_weight    = $signed({1'b0, x_mag}) * weight;
-        cubic_error = (dither_up_held == x_negative ? -(22'(x_weight)) : 22'(x_weight))
-                    + (22'(weight) <<< 7);
-
         // A gain error e leaves e t Vr/16 in x, so the weight correlates
         // with t x and the cubic error gains 2 m (t y - Vr/16) on average.
         // That term is taken out with m at LSB 2^-16, because the gain
         // loop's own wander would otherwise drag w3 by many times its value.
-        gain_leak   = gain_error * $signed({1'b0, m_acc[27:18]});
-        cubic_error = cubic_error - 22'(gain_leak >>> 3);
+        gain_leak    = gain_error * $signed({1'b0, m_acc[27:18]});
 
-        // steps 2^(gain_shift - 16) and 2^(cubic_shift - 4)
-        if (gear_count < GEAR1)      begin gain_shift = 4'd8; cubic_shift = 3'd7; end
-        else if (gear_count < GEAR2) begin gain_shift = 4'd8; cubic_shift = 3'd6; end
-        else if (gear_count < GEAR3) begin gain_shift = 4'd7; cubic_shift = 3'd5; end
-        else if (gear_count < GEAR4) begin gain_shift = 4'd6; cubic_shift = 3'd4; end
-        else if (gear_count < GEAR5) begin gain_shift = 4'd5; cubic_shift = 3'd4; end
-        else if (gear_count < GEAR6) begin gain_shift = 4'd4; cubic_shift = 3'd3; end
-        else if (gear_count < GEAR7) begin gain_shift = 4'd3; cubic_shift = 3'd3; end
-        else if (!last_gear)         begin gain_shift = 4'd2; cubic_shift = 3'd2; end
-        else                         begin gain_shift = 4'd1; cubic_shift = 3'd1; end
-
-        // coefficient updates, or the trim step's scaling
-        learn  = adapt && !end_code_held && !trim_busy;
-        scale1 = 35'(product1) <<< 1;
-        scale3 = 32'(product3) <<< 4;
-        w1_sum = 35'(w1_acc);
-        w3_sum = 32'(w3_acc);
-        if (trim_apply) begin
-            w1_sum = move_down ? w1_sum + scale1 : w1_sum - scale1;
-            w3_sum = move_down ? w3_sum + scale3 : w3_sum - scale3;
-        end else if (learn) begin
-            w1_sum = w1_sum - (35'(gain_error) <<< gain_shift);
-            w3_sum = w3_sum - (32'(cubic_error) <<< cubic_shift);
-        end
-
-        // w1 stays in [0, 1) and w3 in [-0.25, 0.25); an update past either is dropped
-        w1_next = w1_sum[34:32] == 3'b000  ? w1_sum[33:0] : w1_acc;
-        w3_next = w3_sum[31] == w3_sum[30] ? w3_sum[30:0] : w3_acc;
-
-        // running mean of x^2 over about 1024 conversions, kept by
-        // integrating the weight, because any offset in the weight
-        // times the dither step would bias w3
-        m_next = learn ? m_acc + (30'(weight) <<< 8) : m_acc;
+        x_mag_q      <= x_mag;
+        x_flip_q     <= dither_up_y == x_negative;
+        end_code_x   <= end_code_y;
+        weight_q     <= weight;
+        gain_error_q <= gain_error;
+        cubic_part_q <= (22'(weight) <<< 7) - 22'(gain_leak >>> 3);
     end
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            DOUT   <= 12'd0;
+    always_ff @(posedge CLK or negedge reset_n) begin : stage3
+        logic signed [19:0] x_weight;
+        logic signed [21:0] cubic_error;
+        logic signed [34:0] w1_sum, w1_step;
+        logic signed [31:0] w3_sum, w3_step;
+        logic               learn, subtract;
+
+        if (!reset_n) begin
             w1_acc <= W1_RESET;
             w3_acc <= W3_RESET;
             m_acc  <= M_RESET;
         end else begin
-            DOUT   <= dout_next;
-            w1_acc <= w1_next;
-            w3_acc <= w3_next;
-            m_acc  <= m_next;
+            // cubic error t y weight = t x weight + (Vr/16) weight, LSB 2^-28
+            x_weight    = $signed({1'b0, x_mag_q}) * weight_q;
+            cubic_error = (x_flip_q ? -(22'(x_weight)) : 22'(x_weight)) + cubic_part_q;
+
+            // Coefficient updates, or the trim step's scaling. Both go through
+            // one adder an accumulator, which takes the step or its complement.
+            learn = adapt && !end_code_x && !trim_busy;
+            if (trim_apply) begin
+                w1_step  = 35'(product1) <<< 1;
+                w3_step  = 32'(product3) <<< 4;
+                subtract = !move_down;
+            end else if (learn) begin
+                w1_step  = 35'(gain_error_q) <<< gain_shift;
+                w3_step  = 32'(cubic_error) <<< cubic_shift;
+                subtract = 1'b1;
+            end else begin
+                w1_step  = 35'sd0;
+                w3_step  = 32'sd0;
+                subtract = 1'b0;
+            end
+            w1_sum = 35'(w1_acc) + (subtract ? ~w1_step : w1_step) + 35'(subtract);
+            w3_sum = 32'(w3_acc) + (subtract ? ~w3_step : w3_step) + 32'(subtract);
+
+            // w1 stays in [0, 1) and w3 in [-0.25, 0.25); an update past either is dropped
+            if (w1_sum[34:32] == 3'b000)
+                w1_acc <= w1_sum[33:0];
+            if (w3_sum[31] == w3_sum[30])
+                w3_acc <= w3_sum[30:0];
+
+            // running mean of x^2 over about 1024 conversions, kept by
+            // integrating the weight, because any offset in the weight
+            // times the dither step would bias w3
+            if (learn)
+                m_acc <= m_acc + (30'(weight_q) <<< 8);
         end
+    end
 
     // ------------------------------------------------------------------
     // Trim sequence
     // ------------------------------------------------------------------
-    // A move holds the loops, forms w1 q and w3 q3 bit-serially over 13
-    // conversions, steps TRIM, and scales w1 by the nominal step ratio
-    // (34 + K_old)/(34 + K_new) = 1 -/+ q and w3 by its cube two
+    // A step holds the loops, forms w1 q and w3 q3 bit-serially over 13
+    // conversions, steps TRIM by one code, and scales w1 by the nominal
+    // step ratio (34 + K_old)/(34 + K_new) = 1 -/+ q and w3 by its cube two
     // conversions later, when the first code at the new gain reaches the
-    // datapath.
+    // datapath. A move is a walk of such steps in one direction, 17
+    // conversions a code. It starts when the block mean of w1 lies outside
+    // the window, and the next step follows at once while the scaled w1
+    // still lies short of the walk's band: 3.9 -1 % to +1 % from the seventh
+    // gear, which picks the code nearest 3.9, and 3.9 -3 % to -1 % before.
     logic        trim_up, trim_down, trim_start, trim_count, block_end;
+    logic        trim_early, trim_late, walk_check, walk_on;
     logic [4:0]  trim_next;
+    logic [14:0] block_mean;
     logic [15:0] step_q1, step_q3;
     logic [14:0] block_count;
     logic [29:0] block_sum, block_total;
 
-    // The tone's own samples make w1 wander by a few tenths of a percent,
-    // and the cubic weight needs some 2^18 conversions before its pull on
-    // w1 falls below that, so a move waits for the seventh gear and then
-    // for a whole block. The linear weight is used, not the chord gain,
+    // Before the seventh gear the block mean of w1 on a tone lies up to
+    // 3 % either side of its settled value, with the sign set by the tone,
+    // so the early walk starts only outside 3.9 +/- 5 % and aims low. It
+    // then leaves the gain below 3.98, where the range closes, and a walk
+    // from the seventh gear, which then starts below the window, ends on
+    // the code nearest 3.9. The linear weight is used, not the chord gain,
     // because the window and the range budget are set on the linear gain.
-    assign trim_count    = adapt && gear_count >= TRIM_FROM && !trim_busy;
-    assign block_end     = block_count == 15'h7FFF;
-    assign block_total   = block_sum + 30'(w1);
-    assign trim_down     = block_total[29:15] < W1_GAIN_HIGH && TRIM != 5'd0;
-    assign trim_up       = block_total[29:15] > W1_GAIN_LOW && TRIM != 5'd31;
-    assign trim_busy     = trim_phase != 5'd0;
-    assign trim_start    = trim_count && block_end && (trim_up || trim_down);
+    assign trim_count  = adapt && gear_count >= WALK_FROM && !trim_busy;
+    assign trim_early  = gear_count < EARLY_LAST;
+    assign trim_late   = gear_count >= TRIM_FROM;
+    assign block_end   = block_count == 15'h7FFF;
+    assign block_total = block_sum + 30'(w1);
+    assign block_mean  = block_total[29:15];
+    assign trim_down   = block_mean < (trim_late ? W1_GAIN_HIGH : W1_FAR_HIGH) && TRIM != 5'd0;
+    assign trim_up     = block_mean > (trim_late ? W1_GAIN_LOW : W1_FAR_LOW) && TRIM != 5'd31;
+    assign trim_busy   = trim_phase != 5'd0;
+    assign trim_start  = trim_count && block_end && (trim_early || trim_late) && (trim_up || trim_down);
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
             block_count <= 15'd0;
             block_sum   <= 30'd0;
         end else if (trim_count) begin
             block_count <= block_count + 15'd1;
             block_sum   <= block_end ? 30'd0 : block_total;
         end
+
+    // The sequence waits with EN low, so that TRIM and the weights hold
+    // through a sleep even with the clock running.
     assign trim_step_now = trim_phase == 5'd14;
-    assign trim_apply    = trim_phase == 5'd16;
+    assign trim_apply    = trim_phase == 5'd16 && wake_sync[1];
+    assign walk_check    = trim_phase == 5'd17;
+    assign walk_on       = move_down ? w1 < (trim_late ? W1_WALK_HIGH : W1_WALK_LOW) && TRIM != 5'd0
+                                     : w1 > (trim_late ? W1_WALK_LOW : W1_START_LOW) && TRIM != 5'd31;
 
     // q = 1/(34 + K_new) at LSB 2^-16
     always_comb
@@ -362,28 +461,31 @@ module hebline_digital #(
             default: step_q3 = 16'd0;
         endcase
 
-    // phases 1 to 13 take the bits of q and q3 from the top
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    // phases 1 to 13 take the bits of q and q3 from the top, phase 17
+    // reads the scaled w1 and starts the walk's next step or ends it
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
             TRIM       <= TRIM_RESET;
             trim_next  <= TRIM_RESET;
             move_down  <= 1'b0;
             trim_phase <= 5'd0;
             product1   <= 27'd0;
             product3   <= 24'sd0;
-        end else if (trim_start) begin
-            trim_next  <= trim_down ? TRIM - 5'd1 : TRIM + 5'd1;
-            move_down  <= trim_down;
-            trim_phase <= 5'd1;
-            product1   <= 27'd0;
-            product3   <= 24'sd0;
-        end else if (trim_busy) begin
-            trim_phase <= trim_apply ? 5'd0 : trim_phase + 5'd1;
-            if (trim_step_now)
-                TRIM <= trim_next;
-            if (trim_phase <= 5'd13) begin
-                product1 <= {product1[25:0], 1'b0} + (step_q1[4'(5'd13 - trim_phase)] ? 27'(w1) : 27'd0);
-                product3 <= (product3 <<< 1) + (step_q3[4'(5'd13 - trim_phase)] ? 24'(w3) : 24'sd0);
+        end else if (wake_sync[1]) begin
+            if (trim_start || (walk_check && walk_on)) begin
+                trim_next  <= (trim_start ? trim_down : move_down) ? TRIM - 5'd1 : TRIM + 5'd1;
+                move_down  <= trim_start ? trim_down : move_down;
+                trim_phase <= 5'd1;
+                product1   <= 27'd0;
+                product3   <= 24'sd0;
+            end else if (trim_busy) begin
+                trim_phase <= walk_check ? 5'd0 : trim_phase + 5'd1;
+                if (trim_step_now)
+                    TRIM <= trim_next;
+                if (trim_phase <= 5'd13) begin
+                    product1 <= {product1[25:0], 1'b0} + (step_q1[4'(5'd13 - trim_phase)] ? 27'(w1) : 27'd0);
+                    product3 <= (product3 <<< 1) + (step_q3[4'(5'd13 - trim_phase)] ? 24'(w3) : 24'sd0);
+                end
             end
         end
 

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES
-from measure import logic
+from measure import logic, probe
 from measure.waves import MeasureError
 
 
@@ -75,3 +75,36 @@ def test_reset_bench_runs_clean(tmp_path):
     image = logic.compile_bench(tmp_path, name, sources)
     value, _ = logic.run_bench(tmp_path, name, image, figure)
     assert figure == "unknown_outputs" and value == 0
+
+
+# ----------------------------------------------------------------------
+# Power-on TRIM code
+# ----------------------------------------------------------------------
+
+def test_rtl_power_on_code_is_the_probe_reset_code():
+    text = (logic.ROOT / logic.RTL).read_text()
+    assert logic.trim_reset(text) == probe.RESET_CODE
+
+
+def test_trim_reset_is_read_from_the_parameter():
+    text = "module m #(\n    parameter logic [4:0] TRIM_RESET = 5'd9\n) ();\n"
+    assert logic.trim_reset(text) == 9
+    assert logic.trim_reset(text.replace("5'd9", "5'd23")) == 23
+
+
+def test_missing_trim_reset_is_refused():
+    with pytest.raises(MeasureError, match="found 0"):
+        logic.trim_reset("module m #(parameter int WIDTH = 4) ();\n")
+
+
+def test_garbled_trim_reset_is_refused():
+    with pytest.raises(MeasureError):
+        logic.trim_reset("parameter logic [4:0] TRIM_RESET = 5'hA\n);\n")
+    with pytest.raises(MeasureError):
+        logic.trim_reset("parameter logic [4:0] TRIM_RESET = 5'd40\n);\n")
+
+
+def test_second_trim_reset_is_refused():
+    text = "parameter logic [4:0] TRIM_RESET = 5'd7,\nparameter logic [4:0] TRIM_RESET = 5'd9\n);\n"
+    with pytest.raises(MeasureError, match="found 2"):
+        logic.trim_reset(text)
