@@ -16,13 +16,21 @@ from .waves import MeasureError, entry, read_table, report
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/hebline_stage.sv", "model/backend.sv", "rtl/hebline_digital.sv", "benches/model_tb.sv"]
 
-# fit conversions (Vin, D, t), each at its natural code, spanning the amplifier input
-FIT_POINTS = [
-    (0.060, 0, 1), (-0.060, 0, -1), (-0.020, 0, 1), (0.020, 0, -1),
-    (0.280, 2, 1), (-0.280, -2, -1),
+# fit conversions (Vin, D, t) at +/-11.25 mV and +/-91.25 mV on the amplifier input, the DAC
+# left to the check conversions. The first two are also converted at the other TRIM codes.
+# They share a dither sign, so that their difference holds no dither step, and the cubic
+# moves their gain by 0.04% only.
+FIT_POINTS = [(-0.020, 0, 1), (-0.0425, 0, 1), (0.060, 0, 1), (-0.060, 0, -1)]
+PAIR = 2
+
+# conversions that the fit does not use: both dither signs at three inner codes, and an end code
+CHECK_POINTS = [
+    (-0.205, -2, -1), (-0.190, -2, 1), (-0.170, -1, -1), (-0.080, -1, 1),
+    (0.070, 1, 1), (0.085, 1, -1), (0.465, 3, -1),
 ]
-# conversions that the fit does not use, the last one on an end code
-CHECK_POINTS = [(-0.205, -2, -1), (0.070, 1, 1), (0.465, 3, -1)]
+
+# TRIM codes whose gain is measured: the ends, the power-on code and the middle
+GAIN_CODES = sorted({0, probe.RESET_CODE, probe.MID_CODE, probe.CODES - 1})
 
 # the transfer runs at the converter's own clock, so the residue settles as it will there
 PERIOD = 100e-9
@@ -53,7 +61,7 @@ def fit_transfer(vin, code, sign, residue, vref=VREF):
     vin, code, sign, residue = (np.asarray(array, dtype=float) for array in (vin, code, sign, residue))
     if not vin.size == code.size == sign.size == residue.size:
         raise MeasureError("inputs, codes, signs and residues differ in length")
-    if vin.size < 6:
+    if vin.size < 4:
         raise MeasureError(f"{vin.size} conversions are too few for the transfer fit")
     c0, c1, c3 = fit_cubic(amplifier_input(vin, code, sign, vref), residue)
     if c1 <= 0:
@@ -67,6 +75,42 @@ def model_parameters(fit, beta):
         raise MeasureError(f"beta {beta:.4g} is out of range")
     return {"beta": beta, "gain_mid": fit["gain"] / beta, "cubic": fit["cubic"] / (fit["gain"] * beta**2),
             "offset": fit["offset"]}
+
+
+# ----------------------------------------------------------------------
+# Gain at each TRIM code
+# ----------------------------------------------------------------------
+def pair_gain(vin, code, sign, residue, vref=VREF):
+    """Gain from two conversions at opposite amplifier inputs, offset cancelled."""
+    vin, code, sign, residue = (np.asarray(array, dtype=float) for array in (vin, code, sign, residue))
+    if not vin.size == code.size == sign.size == residue.size == 2:
+        raise MeasureError("a pair gain needs exactly two conversions")
+    v = amplifier_input(vin, code, sign, vref)
+    if abs(v[0] - v[1]) < 1e-3:
+        raise MeasureError("the pair's amplifier inputs lie less than 1 mV apart")
+    gain = (residue[0] - residue[1]) / (v[0] - v[1])
+    if gain <= 0:
+        raise MeasureError(f"the pair gain {gain:.4g} is not positive")
+    return float(gain)
+
+
+def code_ratios(pair_gains, targets):
+    """Gain of every TRIM code against the middle code.
+
+    pair_gains maps the measured codes to their pair gains. Between two measured codes the
+    ratio runs linearly in the code's replica target, so a code's measured gain is kept and
+    the divider sets only the shape between them.
+    """
+    targets = np.asarray(targets, dtype=float)
+    if targets.size != probe.CODES or np.any(targets <= 0) or np.any(np.diff(targets) <= 0):
+        raise MeasureError(f"expected {probe.CODES} positive replica targets rising with the code")
+    measured = sorted(pair_gains)
+    if measured[0] != 0 or measured[-1] != probe.CODES - 1 or probe.MID_CODE not in pair_gains:
+        raise MeasureError(f"the gain must be measured at codes 0, {probe.MID_CODE} and {probe.CODES - 1}")
+    if any(pair_gains[code] <= 0 for code in measured):
+        raise MeasureError("a measured gain is not positive")
+    ratios = np.interp(targets, targets[measured], [pair_gains[code] for code in measured])
+    return ratios / pair_gains[probe.MID_CODE]
 
 
 # ----------------------------------------------------------------------
@@ -196,16 +240,30 @@ def run_tracking(folder, header, netlist, vdd):
 
 
 def run_transfer(folder, header, netlist, vdd):
-    """Transistor residues of the fit and check conversions, and the replica target of each code."""
+    """Transistor residues of the fit and check conversions at the middle code, the replica
+    target of each code, and the pair gain at each code of GAIN_CODES."""
     points = FIT_POINTS + CHECK_POINTS
     session = probe.Session(folder, probe.deck(header, netlist, points, PERIOD, TRACK), "transfer")
     try:
         values = session.send(probe.set_trim(probe.MID_CODE, vdd) + probe.transient("transfer", points, PERIOD, TRACK)
                               + probe.targets("transfer") + ["destroy all"])
+        for code in GAIN_CODES:
+            if code != probe.MID_CODE:
+                values.update(session.send(probe.set_trim(code, vdd)
+                                           + probe.transient(f"code{code}", FIT_POINTS[:PAIR], PERIOD, TRACK)
+                                           + ["destroy all"]))
     finally:
         session.close()
     vref, vin, residue = probe.records(values, "transfer", len(points))
-    return vref, vin, residue, probe.target_table(values, "transfer")
+    pair_gains = {}
+    for code in GAIN_CODES:
+        if code == probe.MID_CODE:
+            pair_vin, pair_residue = vin[:PAIR], residue[:PAIR]
+        else:
+            _, pair_vin, pair_residue = probe.records(values, f"code{code}", PAIR)
+        pair_gains[code] = pair_gain(pair_vin, [point[1] for point in FIT_POINTS[:PAIR]],
+                                     [point[2] for point in FIT_POINTS[:PAIR]], pair_residue, vref)
+    return vref, vin, residue, probe.target_table(values, "transfer"), pair_gains
 
 
 def write_params(path, params):
@@ -251,6 +309,24 @@ def read_columns(path, columns):
     return table
 
 
+def trim_history(trace, start):
+    """(last move, final code) of the tone run's trace, which must begin at the power-on code.
+
+    The trace holds "conversion w1 w3 TRIM" lines in order, with a line at every move.
+    """
+    trace = np.asarray(trace)
+    if trace.ndim != 2 or trace.shape[0] == 0 or trace.shape[1] != 4:
+        raise MeasureError("the trace needs four columns and one line at least")
+    if np.any(np.diff(trace[:, 0]) < 0):
+        raise MeasureError("the trace's conversions do not rise")
+    codes = trace[:, 3].astype(int)
+    if codes[0] != start:
+        raise MeasureError(f"the tone run starts at TRIM {codes[0]}, not at the power-on code {start}")
+    moves = np.flatnonzero(np.diff(codes)) + 1
+    last_move = int(trace[moves[-1], 0]) if moves.size else 0
+    return last_move, int(codes[-1])
+
+
 def residue_error_pct(model_residue, transistor_residue):
     model_residue = np.asarray(model_residue, dtype=float)
     transistor_residue = np.asarray(transistor_residue, dtype=float)
@@ -263,7 +339,7 @@ def main():
     folder, header, netlist, vdd = probe.environment()
     folder = Path(folder)
 
-    vref, vin, residue, targets = run_transfer(folder, header, netlist, vdd)
+    vref, vin, residue, targets, pair_gains = run_transfer(folder, header, netlist, vdd)
     points = FIT_POINTS + CHECK_POINTS
     code = np.array([point[1] for point in points])
     sign = np.array([point[2] for point in points])
@@ -275,16 +351,17 @@ def main():
     dither_area, units = array_units(Path(netlist).read_text())
     dither_3sigma = 3 * dither_sigma_pct(dither_area, units)
 
+    ratios = code_ratios(pair_gains, targets)
     params = {"vref": vref, **model_parameters(fit, beta)}
-    for index, target in enumerate(targets):
-        params[f"trim_ratio{index}"] = target / targets[probe.MID_CODE]
+    for index, ratio in enumerate(ratios):
+        params[f"trim_ratio{index}"] = ratio
 
     # model residue at the check conversions, static: no noise, no tracking term
     static = dict(params, noise_rms=0.0, track_a3=0.0, track_b3=0.0, track_omega=omega, seed=SEED)
     write_params(folder / "static.params", static)
     listed = "\n".join(f"{level:.9e} {1 if bit > 0 else 0}" for level, bit in zip(vin[fit_count:], sign[fit_count:]))
     (folder / "check.list").write_text(listed + "\n")
-    simulate(folder, ["+params=static.params", "+list=check.list", "+out=check.out"])
+    simulate(folder, ["+params=static.params", "+list=check.list", f"+trim={probe.MID_CODE}", "+out=check.out"])
     check = read_columns(folder / "check.out", 3)
     if check.shape[0] != len(CHECK_POINTS):
         raise MeasureError(f"the model gave {check.shape[0]} check residues, expected {len(CHECK_POINTS)}")
@@ -304,21 +381,31 @@ def main():
     if record.size != RECORD:
         raise MeasureError(f"the tone run recorded {record.size} samples, expected {RECORD}")
     trace = read_columns(folder / "trace.out", 4)
+    last_move, final_code = trim_history(trace, probe.RESET_CODE)
+    final_gain = fit["gain"] * ratios[final_code]
 
     print(f"# fit: offset {1e3 * fit['offset']:.3f} mV, gain {fit['gain']:.4f}, cubic {fit['cubic']:.3f} 1/V^2")
     for index, (level, expected, got) in enumerate(zip(vin[fit_count:], residue[fit_count:], check[:, 1])):
         print(f"# check {index}: vin {1e3 * level:8.2f} mV  transistor {1e3 * expected:8.3f} mV  "
               f"model {1e3 * got:8.3f} mV")
-    print(f"# TRIM gain ratios {' '.join(f'{target / targets[probe.MID_CODE]:.4f}' for target in targets)}")
+    for index in GAIN_CODES:
+        print(f"# TRIM {index:2d}: pair gain {pair_gains[index]:.4f}, stage gain {fit['gain'] * ratios[index]:.4f}, "
+              f"divider ratio {targets[index] / targets[probe.MID_CODE]:.4f}, measured ratio {ratios[index]:.4f}")
+    print(f"# model TRIM gain ratios {' '.join(f'{ratio:.4f}' for ratio in ratios)}")
     print(f"# tracking HD3 {hd3:.1f} dBc, a3 {a3:.4g} 1/V^2, b3 {b3:.4g} 1/V^2")
-    print(f"# final TRIM {int(trace[-1, 3])}, gain weight {int(trace[-1, 1])}, cubic weight {int(trace[-1, 2])}")
+    print(f"# tone run from TRIM {probe.RESET_CODE}: final TRIM {final_code} (stage gain {final_gain:.4f}) "
+          f"from conversion {last_move}, gain weight {int(trace[-1, 1])}, cubic weight {int(trace[-1, 2])}")
     report("gain", fit["gain"])
+    for index in GAIN_CODES:
+        report(f"gain_trim{index}", fit["gain"] * ratios[index])
     report("cubic", fit["cubic"])
     report("beta", beta)
     report("noise_uv", 1e6 * noise_rms)
     report("dither_3sigma_pct", dither_3sigma)
     report("tracking_hd3_dbc", hd3)
     report("residue_error_pct", error_pct)
+    report("trim_final", float(final_code))
+    report("trim_conversions", float(last_move))
     report("sndr_db", sndr_db(record, TONE_BIN))
 
 

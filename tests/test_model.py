@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure.model import (CHECK_POINTS, FIT_POINTS, array_units, dither_sigma_pct, fit_transfer,
-                           model_parameters, read_columns, residue_error_pct, simulate, sndr_db,
-                           tracking_coefficients, write_params)
+from measure import probe
+from measure.model import (CHECK_POINTS, FIT_POINTS, GAIN_CODES, PAIR, array_units, code_ratios,
+                           dither_sigma_pct, fit_transfer, model_parameters, pair_gain, read_columns,
+                           residue_error_pct, simulate, sndr_db, tracking_coefficients, trim_history,
+                           write_params)
 from measure.waves import MeasureError
 
 VREF = 0.5
@@ -41,6 +43,14 @@ def test_a_stage_without_its_dither_misses_the_check_conversions():
     assert residue_error_pct(predicted, residue) > 1.0
 
 
+def test_a_stage_with_a_long_dac_step_misses_the_check_conversions():
+    fit = fit_transfer(*stage(FIT_POINTS, dac=1.01))
+    vin, code, sign, residue = stage(CHECK_POINTS, dac=1.01)
+    v = vin - code * VREF / 4 + sign * VREF / 16
+    predicted = fit["offset"] + fit["gain"] * v + fit["cubic"] * v**3
+    assert residue_error_pct(predicted, residue) > 0.25
+
+
 def test_a_stage_with_its_design_steps_meets_the_check_conversions():
     fit = fit_transfer(*stage(FIT_POINTS))
     vin, code, sign, residue = stage(CHECK_POINTS)
@@ -51,7 +61,7 @@ def test_a_stage_with_its_design_steps_meets_the_check_conversions():
 
 def test_fit_needs_enough_conversions():
     with pytest.raises(MeasureError):
-        fit_transfer(*stage(FIT_POINTS[:4]))
+        fit_transfer(*stage(FIT_POINTS[:3]))
 
 
 def test_fit_rejects_unequal_lengths():
@@ -62,6 +72,134 @@ def test_fit_rejects_unequal_lengths():
 
 def test_check_points_lie_outside_the_fit():
     assert not set(CHECK_POINTS) & set(FIT_POINTS)
+
+
+def test_check_points_take_both_dither_signs_at_three_inner_codes():
+    signs = {}
+    for vin, code, sign in CHECK_POINTS:
+        assert code == int(np.clip(np.floor((vin + 0.3125) / 0.125) - 2, -3, 3))
+        signs.setdefault(code, set()).add(sign)
+    assert sum(1 for code, found in signs.items() if abs(code) < 3 and found == {-1, 1}) >= 3
+
+
+# ----------------------------------------------------------------------
+# Gain at each TRIM code
+# ----------------------------------------------------------------------
+
+def pair(gain=3.9, cubic=-11.0, offset=0.004, points=FIT_POINTS[:PAIR]):
+    vin, code, sign, residue = stage(points, offset=offset, gain=gain, cubic=cubic)
+    return vin, code, sign, residue
+
+
+def test_pair_gain_known_answer():
+    # +/-11.25 mV on the amplifier input, where the cubic takes c3 v^2 off the gain
+    assert pair_gain(*pair()) == pytest.approx(3.9 - 11.0 * 0.01125**2, rel=1e-9)
+    assert pair_gain(*pair(gain=1.95, cubic=0.0)) == pytest.approx(1.95, rel=1e-9)
+
+
+def test_pair_gain_ignores_the_offset():
+    assert pair_gain(*pair(offset=0.02)) == pytest.approx(pair_gain(*pair(offset=-0.02)), rel=1e-12)
+
+
+def test_pair_gain_needs_no_dither_step():
+    assert pair_gain(*stage(FIT_POINTS[:PAIR], dither=0.0, cubic=0.0)) == pytest.approx(3.9, rel=1e-9)
+
+
+def test_pair_gain_sees_a_flipped_dither_sign():
+    vin, code, sign, residue = pair()
+    with pytest.raises(MeasureError):
+        pair_gain(vin, code, sign * np.array([-1, 1]), residue)
+    assert pair_gain(vin, code, sign * np.array([1, -1]), residue) < 1.1
+
+
+def test_pair_gain_needs_two_conversions():
+    vin, code, sign, residue = stage(FIT_POINTS[:3])
+    with pytest.raises(MeasureError):
+        pair_gain(vin, code, sign, residue)
+
+
+def test_pair_gain_needs_distinct_inputs():
+    with pytest.raises(MeasureError):
+        pair_gain([0.0, 0.0], [0, 0], [1, 1], [0.1, 0.1])
+
+
+def test_gain_codes_are_the_ends_the_power_on_code_and_the_middle():
+    assert GAIN_CODES == sorted({0, probe.RESET_CODE, probe.MID_CODE, 31})
+
+
+def linear_targets():
+    return 0.2275 * (34 + np.arange(32)) / 50
+
+
+def test_code_ratios_keep_the_measured_gains():
+    gains = {0: 2.60, probe.RESET_CODE: 3.20, 16: 3.90, 31: 5.00}
+    ratios = code_ratios(gains, linear_targets())
+    for code, gain in gains.items():
+        assert ratios[code] == pytest.approx(gain / 3.90, rel=1e-12)
+
+
+def test_code_ratios_run_linearly_in_the_target_between_measured_codes():
+    targets = linear_targets()
+    targets[20:] *= 1.01
+    gains = {0: 2.60, 7: 3.20, 16: 3.90, 31: 5.00}
+    ratios = code_ratios(gains, targets)
+    share = (targets[3] - targets[0]) / (targets[7] - targets[0])
+    assert ratios[3] == pytest.approx((2.60 + share * 0.60) / 3.90, rel=1e-12)
+    share = (targets[20] - targets[16]) / (targets[31] - targets[16])
+    assert ratios[20] == pytest.approx((3.90 + share * 1.10) / 3.90, rel=1e-12)
+
+
+def test_code_ratios_follow_a_divider_stage_exactly():
+    targets = linear_targets()
+    gains = {code: 3.9 * targets[code] / targets[16] for code in (0, 7, 16, 31)}
+    assert code_ratios(gains, targets) == pytest.approx(targets / targets[16], rel=1e-12)
+
+
+@pytest.mark.parametrize("missing", [0, 16, 31])
+def test_code_ratios_need_the_ends_and_the_middle(missing):
+    gains = {0: 2.6, 7: 3.2, 16: 3.9, 31: 5.0}
+    del gains[missing]
+    with pytest.raises(MeasureError):
+        code_ratios(gains, linear_targets())
+
+
+def test_code_ratios_reject_a_garbled_target_table():
+    gains = {0: 2.6, 7: 3.2, 16: 3.9, 31: 5.0}
+    with pytest.raises(MeasureError):
+        code_ratios(gains, linear_targets()[:-1])
+    with pytest.raises(MeasureError):
+        code_ratios(gains, linear_targets()[::-1])
+
+
+def test_code_ratios_reject_a_bad_gain():
+    with pytest.raises(MeasureError):
+        code_ratios({0: 2.6, 7: -3.2, 16: 3.9, 31: 5.0}, linear_targets())
+
+
+# ----------------------------------------------------------------------
+# TRIM in the tone run
+# ----------------------------------------------------------------------
+
+def test_trim_history_gives_the_last_move_and_the_final_code():
+    trace = [[0, 1, 1, 7], [1024, 1, 1, 7], [41007, 1, 1, 8], [41024, 1, 1, 9], [270534, 1, 1, 10],
+             [271360, 1, 1, 10]]
+    assert trim_history(trace, 7) == (270534, 10)
+
+
+def test_trim_history_without_a_move():
+    assert trim_history([[0, 1, 1, 16], [1024, 1, 1, 16]], 16) == (0, 16)
+
+
+def test_trim_history_needs_the_power_on_code_first():
+    with pytest.raises(MeasureError, match="power-on"):
+        trim_history([[0, 1, 1, 16], [1024, 1, 1, 16]], 7)
+
+
+def test_trim_history_rejects_a_garbled_trace():
+    with pytest.raises(MeasureError):
+        trim_history([[0, 1, 7], [1024, 1, 7]], 7)
+    with pytest.raises(MeasureError):
+        trim_history([[1024, 1, 1, 7], [0, 1, 1, 7]], 7)
 
 
 def test_top_plate_form_gives_back_the_input_referred_terms():
@@ -210,17 +348,25 @@ def test_simulate_needs_verilator(tmp_path, monkeypatch):
         simulate(tmp_path, [])
 
 
-def test_model_residue_follows_its_equations(tmp_path):
+@pytest.mark.parametrize("trim, ratio", [(16, 1.0), (7, 0.8)])
+def test_model_residue_follows_its_equations(tmp_path, trim, ratio):
     params = {"vref": 0.5, "beta": 0.8, "gain_mid": 5.0, "cubic": -10.0, "offset": 0.002,
-              "trim_ratio8": 1.0, "noise_rms": 0.0, "track_a3": 0.0, "track_b3": 0.0}
+              "trim_ratio16": 1.0, "trim_ratio7": 0.8, "noise_rms": 0.0, "track_a3": 0.0, "track_b3": 0.0}
     write_params(tmp_path / "static.params", params)
     inputs = [(0.04, 1), (-0.205, 0), (0.465, 0), (-0.30, 1)]
     (tmp_path / "check.list").write_text("".join(f"{vin} {bit}\n" for vin, bit in inputs))
-    simulate(tmp_path, ["+params=static.params", "+list=check.list", "+out=check.out"])
+    simulate(tmp_path, ["+params=static.params", "+list=check.list", f"+trim={trim}", "+out=check.out"])
     found = read_columns(tmp_path / "check.out", 3)
     for (vin, bit), (_, residue, code) in zip(inputs, found):
         expected_code = int(np.clip(np.floor((vin + 0.3125) / 0.125) - 2, -3, 3))
         sign = 1 if expected_code == -3 else -1 if expected_code == 3 else (1 if bit else -1)
         top = 0.8 * (vin - expected_code * 0.125 + sign * 0.03125)
         assert code == expected_code
-        assert residue == pytest.approx(0.002 + 5.0 * (top - 10.0 * top**3), abs=1e-9)
+        assert residue == pytest.approx(0.002 + 5.0 * ratio * (top - 10.0 * top**3), abs=1e-9)
+
+
+def test_model_list_run_needs_its_trim_code(tmp_path):
+    write_params(tmp_path / "static.params", {"vref": 0.5})
+    (tmp_path / "check.list").write_text("0.04 1\n")
+    with pytest.raises(MeasureError):
+        simulate(tmp_path, ["+params=static.params", "+list=check.list", "+out=check.out"])
