@@ -71,6 +71,12 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # with one access point a pin), so the detailed router takes the access
 # points that global routing stored rather than computing them again.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+export PRE_DETAIL_ROUTE_TCL = $(HEBLINE_FLOW)/detail_route_pre.tcl
+
+# Global routing repairs antennas with a 20% margin on the ratio, because
+# the detailed routes differ from its estimate, and a diode placed after
+# detailed routing costs a second routing pass with its own pin access.
+export HEBLINE_ANTENNA_MARGIN = 20
 
 # ----------------------------------------------------------------------
 # Timing repair after the tree

@@ -42,3 +42,10 @@ puts "hebline die_width_um = [expr {double([$die dx]) / $micron}]"
 puts "hebline die_height_um = [expr {double([$die dy]) / $micron}]"
 puts "hebline setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts "hebline hold_slack_ns = [format %.4f [worst_slack -min]]"
+
+# latest arrival between registers, which must stay under half the period
+set register_path [find_timing_paths -path_delay max -from [all_registers -clock_pins] \
+                       -to [all_registers -data_pins] -sort_by_slack -group_path_count 1]
+set register_end  [lindex [get_property [lindex $register_path 0] points] end]
+puts "latest register path ends at [get_full_name [get_property $register_end pin]]"
+puts "hebline register_arrival_ns = [format %.4f [get_property $register_end arrival]]"

@@ -30,7 +30,8 @@ CORNERS = {
 RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-STA_FIGURES = ("cells", "die_width_um", "die_height_um", "setup_slack_ns", "hold_slack_ns")
+STA_FIGURES = ("cells", "die_width_um", "die_height_um", "setup_slack_ns", "hold_slack_ns",
+               "register_arrival_ns")
 
 # a slack this large means that no path was timed (OpenSTA's infinity)
 SLACK_CEILING = 1e3
@@ -199,12 +200,14 @@ def main():
     print(f"# cells {slow['cells']:.0f}, die {slow['die_width_um']:.2f} x {slow['die_height_um']:.2f} um")
     print(f"# route DRC {drc}, antenna nets {nets}, antenna pins {pins}")
     for corner, figures in timing.items():
-        print(f"# {corner}: setup {figures['setup_slack_ns']:.3f} ns, hold {figures['hold_slack_ns']:.3f} ns")
+        print(f"# {corner}: setup {figures['setup_slack_ns']:.3f} ns, hold {figures['hold_slack_ns']:.3f} ns, "
+              f"latest arrival between registers {figures['register_arrival_ns']:.3f} ns")
     print(f"# CPU {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - start:.0f} s")
 
     report("violations", float(drc + nets))
     report("slack_slow_ns", worst_slack(timing["slow"]))
     report("slack_fast_ns", worst_slack(timing["fast"]))
+    report("arrival_slow_ns", slow["register_arrival_ns"])
 
 
 if __name__ == "__main__":

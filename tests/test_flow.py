@@ -75,6 +75,7 @@ def test_timing_figures_are_read():
     assert figures["die_width_um"] == pytest.approx(165.84)
     assert figures["setup_slack_ns"] == pytest.approx(9.1993)
     assert figures["hold_slack_ns"] == pytest.approx(0.283)
+    assert figures["register_arrival_ns"] == pytest.approx(41.2735)
     assert flow.setup_warnings(text("flow_sta.log")) == []
 
 
@@ -106,6 +107,12 @@ def test_garbled_slack_fails():
 def test_missing_slack_fails():
     log = text("flow_sta.log").replace("hebline hold_slack_ns = 0.2830\n", "")
     with pytest.raises(MeasureError, match="hold_slack_ns"):
+        flow.sta_figures(log)
+
+
+def test_missing_register_arrival_fails():
+    log = text("flow_sta.log").replace("hebline register_arrival_ns = 41.2735\n", "")
+    with pytest.raises(MeasureError, match="register_arrival_ns"):
         flow.sta_figures(log)
 
 
