@@ -484,3 +484,81 @@ schematic. Each entry gives what was seen, the cause and the fix.
        violations after the first pass and 791 s of CPU for the bench, all three figures
        met. Four and two sites crashed the router in its guide step, and three and two
        sites at a placement density of 0.45 took 888 s.
+   * - hebline_digital (model tone)
+     - Attempt 1 at the power-on start: a walk of single trim steps from code 7, started
+       at the first block end (40,960 conversions) and run while the gain that the scaled
+       w1 gives lay below 3.9 - 1 %, stopped one code short of the nearest code at tt, slow and fast (15, 14
+       and 16). The block decisions from 2^18 finished tt and slow at about conversion
+       270,500, but held code 16 at fast (stage gain 3.819) until conversion 598,231.
+     - Before the seventh gear 1/w1 read the gain 1.7 to 3.0 % high on the model's tone.
+       With w3 frozen at its settled value it still read 2.4 to 2.6 % high, and tones at
+       bins 4001, 8191 and 1001 read 0.0, -0.2 and -1.6 %, so the error comes from the
+       gain loop's early steps on the tone, with either sign. At fast 1/w1 settles about
+       0.5 % above the fitted gain, so code 16 (2.1 % low) sat at the window's edge.
+     - An early walk starts only outside 3.9 +/- 5 % and aims at 3.9 - 3 % to - 1 %, so
+       the gain stays below 3.98 for either sign of that error, and the walks from 2^18
+       aim at 3.9 +/- 1 %. Every corner then settled from the power-on code near
+       conversion 270,500 (codes 16, 15 and 17), and the tone at bin 1001 reached code 16
+       at conversion 41,143.
+   * - hebline_digital (synthesis)
+     - The registered datapath synthesised to 6,794 cells against 6,344 before it.
+     - 94 more flops, the walk's comparators, and a second adder on each accumulator for
+       the trim step's scaling beside the learning update.
+     - Learning and scaling share one adder an accumulator, which takes the step or its
+       complement: 6,130 cells at synthesis.
+   * - hebline_digital (estimator bench)
+     - The known-answer case failed its TRIM check although TRIM ended on the expected
+       code inside the window.
+     - The check allowed no move after the first code inside the window, while a walk
+       passes through code 15 (inside) on its way to code 16.
+     - The check fails on a move down, on a code that leaves the window once inside, and
+       on a last move after conversion 294,912.
+   * - hebline_digital (flow)
+     - The detailed router stopped with DRT-0218 (guide not connected for net
+       gear_count[18]) in its second pass.
+     - Two nets broke the antenna rule after the first pass, and the repair placed diodes
+       that had no access points, while the pass ran with -no_pin_access.
+     - A pre-route hook drops -no_pin_access from every pass after the first and asks for
+       one access point a pin, and global routing repairs antennas with a 20 % margin on
+       the ratio. The next run placed one diode after the first pass and routed clean.
+   * - hebline_digital (flow)
+     - slack_slow at -1.337 ns: RST_N reached the reset pin of block_count[14] at
+       11.8 ns against its 10 ns bound, through a chain of 45 buffers.
+     - The registered datapath raised the flops with an asynchronous reset from 286 to
+       380, all on the RST_N net.
+     - RST_N still clears every register without a clock, but its release goes through
+       two flops (the LFSR alone keeps RST_N, so DITHER's sequence is unchanged), and the
+       correlation registers lost their reset. slack_slow 0.970 ns (hold; setup 5.40 ns),
+       slack_fast 0.290 ns, no violation, 6,659 cells.
+   * - planted faults (model bench)
+     - With the fit cut to four conversions at D = 0, the dither gate fault stopped the
+       model bench on a negative fitted gain (a crash, not a catch).
+     - The fault applies t = -1 at every inner code, so the fit's pairs of opposite signs
+       lost their spread, while the fit takes the design signs.
+     - The first two fit conversions, which also give the gain at the other TRIM codes,
+       share one dither sign. The faulty stage then runs to the end at tt with 35.3 dB of
+       SNDR and 21.4 % of residue error.
+   * - hebline_digital (model tone)
+     - Attempt 2 at the power-on start: at fast a second early walk, at conversion
+       237,751 from code 14 (1/w1 at -5.0 %), ended on code 16 (stage gain 2.3 % low),
+       where the block decisions read the gain inside the window until conversion
+       499,944.
+     - An early walk aims 1 to 3 % low, and at fast the code it reached lies at the
+       window's edge once 1/w1 reads about 0.8 % high, so the walks from the seventh
+       gear never started.
+     - One early decision only, at the first block's end. A die left below the window
+       then waits for the walks from the seventh gear, which start below it. From the
+       power-on code the model settles on code 16 at conversion 270,536 at tt, on 15 at
+       270,519 at slow and on 17 at 270,553 at fast, and tones at bins 1001, 4001 and
+       6007 end on the same codes between conversions 41,128 and 368,857.
+   * - model bench
+     - At slow the bench took 5 min 8 s of CPU (ngspice 193 s) against 3 min 32 s
+       (ngspice 104 s) for the bench of commit aabff2a run beside it, so the bench is
+       about 45 % above its earlier CPU time. Other runs took 2 min 9 s at tt, 1 min 52 s
+       at slow and 2 min 56 s at fast, with the machine's load changing between them.
+     - 17 transistor conversions at the 100 ns clock against 9: both dither signs at three
+       inner codes for the residue check, and two conversions at each of codes 0, 7 and 31
+       for their gain.
+     - The fit went from six conversions to four (the D = +/-2 pair left to the check
+       conversions). Not met otherwise: each further conversion costs 4 to 11 s of ngspice
+       CPU, and the rows that need them stand.
