@@ -69,7 +69,7 @@ docs: setup
 # because d_cosim takes the ports of the first top module that it finds.
 # The bench stands for a typical die that wakes with its trim already
 # found and held, so TRIM starts at that die's code rather than at the
-# power-on reset code, which the estimator leaves only after 2^18
+# power-on code, which the estimator leaves only after some 41,000
 # conversions.
 TRIMMED_CODE := 16
 
