@@ -13,7 +13,9 @@ ven    en_src   0  {vdd}
 vdinp  srcp  cmin  sin(0  0.2228 4.84375meg 0 0 284.0625)
 vdinn  srcn  cmin  sin(0 -0.2228 4.84375meg 0 0 284.0625)
 
-.option num_threads=1
+* Gmin stepping never converges on this circuit and costs more than the
+* source stepping that then finds the operating point, so it is skipped.
+.option num_threads=1 gminsteps=0
 .save v(VDD) v(clk_src) v(srcp) v(srcn) v(dith_src) v(VRESP) v(VRESN) v(VREFP) v(VREFN)
 + v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(xstage.topp) v(xstage.topn)
 

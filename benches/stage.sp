@@ -8,7 +8,9 @@ Hebline stage bench, staircase transfer at 10 MS/s
 .include benches/stage_stimulus.inc
 ven    en_src   0  {vdd}
 
-.option num_threads=1
+* Gmin stepping never converges on this circuit and costs more than the
+* source stepping that then finds the operating point, so it is skipped.
+.option num_threads=1 gminsteps=0
 .save v(VDD) v(refp_src) v(refn_src) v(clk_src) v(srcp) v(srcn) v(dith_src) v(VRESP) v(VRESN) v(VREFP) v(VREFN)
 + v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6)
 + v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src)
