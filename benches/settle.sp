@@ -18,12 +18,14 @@ Hebline settle bench, largest residue steps of both signs
 .include benches/settle_stimulus.inc
 ven    en_src   0  {vdd}
 
-.option num_threads=1
+* Gmin stepping never converges on this circuit and costs more than the
+* source stepping that then finds the operating point, so it is skipped.
+.option num_threads=1 gminsteps=0
 .save v(clk_src) v(xstage.amp) v(VRESP) v(VRESN)
 
 .control
 set num_threads=1
-tran 0.5n 610n
+tran 0.5n 501n
 let clk  = v(clk_src)
 let amp  = v(xstage.amp)
 let vres = v(VRESP) - v(VRESN)

@@ -89,15 +89,19 @@ def stage():
 
 def settle():
     # Full scale takes the end codes, where the forced dither gives the largest
-    # nominal residue, v = +/-(Vr/4 - Vr/16) = +/-93.75 mV.
-    levels = [-0.5, 0.5, 0.5, -0.5]
-    dither = [0, 1, 1, 0]
-    lows = [PERIOD / 2, 150e-9, PERIOD / 2, 150e-9]
+    # nominal residue, v = +/-(Vr/4 - Vr/16) = +/-93.75 mV. Each long step
+    # follows a conversion of the other sign.
+    levels = [-0.5, 0.5, -0.5]
+    dither = [0, 1, 0]
+    lows = [PERIOD / 2, 150e-9, 150e-9]
     return sources(levels, dither, lows)
 
 
 def wake():
-    count, off = 20, 5
+    # The operating point is the long power-down, so one conversion before EN
+    # is enough. EN rises in an odd conversion, so the first conversion after
+    # it takes the same input and dither as with a longer lead.
+    count, off = 16, 1
     levels = [0.05 if index % 2 == 0 else -0.05 for index in range(count)]
     dither = [1 if index % 2 == 0 else 0 for index in range(count)]
     rise = off * PERIOD + 5e-9

@@ -12,7 +12,7 @@ Hebline wake bench, gain recovery after enable
 
 .control
 set num_threads=1
-tran 2n 2010n
+tran 2n 1610n
 let clk    = v(clk_src)
 let en     = v(en_src)
 let vin    = v(srcp) - v(srcn)
