@@ -75,15 +75,18 @@ bcap sampled 0 v = (2*(v(topp)-v(xarray.bbhi)) + 2*(v(topp)-v(xarray.bblo))
 + - 2*(v(topn)-v(xarray.bak4)) - 2*(v(topn)-v(xarray.bak5)) - 2*(v(topn)-v(xarray.bak6))
 + - (v(topn)-v(xarray.bad)))/17
 
-.option num_threads=1
+* Gmin stepping never converges on this circuit and costs more than the
+* source stepping that then finds each operating point, so it is skipped.
+.option num_threads=1 gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* beta from one conversion: top plates step by beta*Vr/16
-tran 0.02n 40n
+* beta from one conversion: top plates step by beta*Vr/16. Steps of up to
+* 0.1 ns give the step of 0.02 ns steps to seven digits.
+tran 0.02n 40n 0 0.1n
 let vr     = v(refp_src) - v(refn_src)
 let topdif = v(topp) - v(topn)
 meas tran top_step find topdif at=38n

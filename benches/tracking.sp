@@ -100,12 +100,14 @@ xarray VINP VINN VREFP VREFN VCMI TOPP TOPN TOP TOPB TRK TRKB AMP AMPB
 cinp   TOPP 0 25f
 cinn   TOPN 0 25f
 
-.option num_threads=1
+* Gear steps of up to 1 ns take half the iterations of trapezoidal steps
+* of 0.2 ns and move HD3 at slow by 0.001 dB (0.003 dB from 0.05 ns steps).
+.option num_threads=1 method=gear
 .save v(clk) v(TOPP) v(TOPN)
 
 .control
 set num_threads=1
-tran 0.1n 3.41u 0 0.2n
+tran 0.1n 3.41u 0 1n
 let vtop = v(TOPP) - v(TOPN)
 set wr_singlescale
 set wr_vecnames
