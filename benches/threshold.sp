@@ -41,13 +41,16 @@ VAMP   amp_s   0      pulse(0 {vdd} 4.5n 0.5n 0.5n 46n 100n)
 RAMP   amp_s   AMP    50
 
 * ----------------------------------------------------------------------
-* Ladder
+* Ladder and comparators
 * ----------------------------------------------------------------------
-XLAD   VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 L15 L25 L35 L45 L55 L65
-+      VCMI RIP RIN TGTP TGTN vdd 0 ladder
+* measure.threshold writes front.inc from the instances of the ladder and
+* the comparators in cells/hebline_stage.sp, so the taps are wired as in
+* the stage. Comparator k drives OUTk in place of THERMk and takes IPk
+* and INk in place of VINP and VINN.
+.include front.inc
 
 * ----------------------------------------------------------------------
-* Comparators, each with its own input
+* Comparator inputs
 * ----------------------------------------------------------------------
 * The search sets every input source with alter.
 VP1    ip1_s   0      {vcm + cm_offset}
@@ -74,13 +77,6 @@ RP5    ip5_s   IP5    50
 RN5    in5_s   IN5    50
 RP6    ip6_s   IP6    50
 RN6    in6_s   IN6    50
-
-XC1    IP1 IN1 L15 L65 STRB AMP EN OUT1 vdd 0 comparator
-XC2    IP2 IN2 L25 L55 STRB AMP EN OUT2 vdd 0 comparator
-XC3    IP3 IN3 L35 L45 STRB AMP EN OUT3 vdd 0 comparator
-XC4    IP4 IN4 L45 L35 STRB AMP EN OUT4 vdd 0 comparator
-XC5    IP5 IN5 L55 L25 STRB AMP EN OUT5 vdd 0 comparator
-XC6    IP6 IN6 L65 L15 STRB AMP EN OUT6 vdd 0 comparator
 
 * Start each output latch reset, so that an operating point left
 * metastable cannot cross the decision-time threshold at the strobe.

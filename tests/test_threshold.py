@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from conftest import CASES
-from measure.threshold import read_search, threshold_errors
+from conftest import CASES, ROOT
+from measure.threshold import check_log, deck, front, main, read_search, threshold_errors
 from measure.waves import MeasureError
 
 
@@ -135,3 +135,80 @@ def test_recorded_search_gives_its_printed_errors():
 def test_recorded_search_garbled_fails():
     with pytest.raises(MeasureError, match="cannot read"):
         read_search(CASES / "threshold_search_garbled.txt")
+
+
+# ----------------------------------------------------------------------
+# Taps as the stage wires them
+# ----------------------------------------------------------------------
+
+STAGE = (ROOT / "cells" / "hebline_stage.sp").read_text()
+
+
+def comparator_lines(text):
+    return {line.split()[0]: line.split() for line in front(text).splitlines() if line.startswith("xc")}
+
+
+def test_front_takes_the_stage_taps():
+    lines = comparator_lines(STAGE)
+    assert sorted(lines) == [f"xc{k}" for k in range(1, 7)]
+    assert lines["xc1"][1:5] == ["IP1", "IN1", "l15", "l65"]
+    assert lines["xc4"][1:5] == ["IP4", "IN4", "l45", "l35"]
+    assert lines["xc6"][8:11] == ["OUT6", "VDD", "0"]
+    ladder = [line for line in front(STAGE).splitlines() if line.startswith("xlad")]
+    assert len(ladder) == 1 and ladder[0].split()[-3:] == ["VDD", "0", "ladder"]
+
+
+def test_front_keeps_swapped_taps():
+    swapped = STAGE.replace("xcmp4 VINP VINN l45 l35", "xcmp4 VINP VINN l35 l45")
+    assert swapped != STAGE
+    assert comparator_lines(swapped)["xc4"][3:5] == ["l35", "l45"]
+
+
+def test_front_numbers_by_output_and_keeps_swapped_inputs():
+    moved = STAGE.replace("xcmp2 VINP VINN l25 l55 strb amp EN THERM2",
+                          "xcmp2 VINN VINP l25 l55 strb amp EN THERM5")
+    moved = moved.replace("xcmp5 VINP VINN l55 l25 strb amp EN THERM5",
+                          "xcmp5 VINP VINN l55 l25 strb amp EN THERM2")
+    lines = comparator_lines(moved)
+    assert lines["xc5"][1:5] == ["IN5", "IP5", "l25", "l55"]
+    assert lines["xc2"][1:5] == ["IP2", "IN2", "l55", "l25"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xcmp6 VINP", "*xcmp6 VINP"), "5 comparators"),
+    (("EN THERM3", "EN THERM2"), "both drive THERM2"),
+    (("EN THERM3", "EN THERM7"), "no single THERM"),
+    (("hebline_stage VDD", "other_stage VDD"), "no instance"),
+    (("+       vcmi rip rin tgtp tgtn VDD VSS ladder", "+       vcmi rip rin tgtp tgtn VDD VSS latter"), "0 ladders"),
+])
+def test_front_refuses_a_stage_it_cannot_map(change, message):
+    broken = STAGE.replace(*change)
+    assert broken != STAGE
+    with pytest.raises(MeasureError, match=message):
+        front(broken)
+
+
+def test_deck_takes_models_after_its_defaults():
+    text = deck("Title\n.param window = 0.016\n.end\n", "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines.index('.include "/run/header.spice"') > lines.index(".param window = 0.016")
+    assert lines[-1] == ".end"
+    with pytest.raises(MeasureError, match="does not end"):
+        deck("Title\n.param window = 0.016\n", "h", "c")
+
+
+@pytest.mark.parametrize("text", [
+    "Note: Transient op started\nNote: Transient op finished successfully\n",
+    "Warning : IC on non-existent node xc1.q\n",
+])
+def test_log_with_a_fallback_or_lost_nodeset_fails(text):
+    with pytest.raises(MeasureError):
+        check_log(text, "run.log")
+    check_log("Initial Transient Solution\n", "run.log")
+
+
+def test_run_outside_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        main()
