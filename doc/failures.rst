@@ -484,3 +484,44 @@ schematic. Each entry gives what was seen, the cause and the fix.
        violations after the first pass and 791 s of CPU for the bench, all three figures
        met. Four and two sites crashed the router in its guide step, and three and two
        sites at a placement density of 0.45 took 888 s.
+   * - settle (bench)
+     - With device bypass on (``.option bypass=1``) the bench at tt took 27% less CPU, but
+       source stepping failed, the operating point came from the transient fallback, and
+       the settling time moved from 16.455 to 16.842 ns.
+     - Bypass reuses a transistor's last evaluation while its voltages move less than the
+       tolerances, which changed both the operating point search and the residue's tail.
+     - Bypass is not used. Gmin stepping, which never converges on the stage, is skipped
+       instead, with the same settling times at every corner.
+   * - settle (bench)
+     - A maximum step of 1 ns or 2 ns in place of 0.5 ns saved only 5% of the CPU at tt and
+       moved the settling time to 16.387 and 16.269 ns.
+     - The flat stretches cost one or two iterations a point, and the coarser points in the
+       settling tail moved the band entry.
+     - The 0.5 ns step is kept. The record lost the short conversion before the second
+       long step instead.
+   * - settle (bench)
+     - Gear integration took 25% more CPU at tt and moved the settling time to 16.379 ns.
+     - Gear took more and smaller steps at the clock edges of the whole stage.
+     - Trapezoidal integration is kept.
+   * - array_mismatch (bench)
+     - Trapezoidal steps of up to 0.5 ns or 1 ns in place of 0.2 ns moved the dither step
+       error of one sample by 0.003% to 0.008% (-0.087% to -0.090%).
+     - Trapezoidal integration rings at the switch edges and needs short steps for the
+       charge that the plates hold.
+     - Gear steps of up to 1 ns, 0.0003% from trapezoidal steps of 0.05 ns in that sample
+       and at most 0.002% from the 0.2 ns steps over the 50 samples.
+   * - stage (bench)
+     - Ending the record at 1201 ns in place of 1210 ns moved error_lsb at tt from 0.0715 to
+       0.0746 LSB with every residue unchanged.
+     - vref_mv is the mean over the record's points, which crowd at the clock edges, so
+       dropping the points after the last edge moved it by 0.01 mV.
+     - The stage, wake and near-Nyquist records keep the time after their last edge.
+   * - threshold (bench)
+     - Reading the search's levels with ``.csparam`` in place of a first operating point
+       moved comparator 6 at tt and vcm + 100 mV from -10.25 to -9.75 mV, and the decision
+       time at slow and vcm - 100 mV from 1.838 to 1.818 ns.
+     - Taking out the three level sources renumbered the circuit's equations. The rounding
+       then differed, which moves decision times by some picoseconds, and that threshold
+       lay within it of the -10 mV point of the search grid.
+     - The level sources and the operating point are kept, and every decision of the 50
+       samples and the common-mode runs is as before.
