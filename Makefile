@@ -112,13 +112,19 @@ unit: setup
 	$(BIN)/python -m pytest -q tests
 
 # The configurations run side by side, each into its own log, because the
-# stage's long last runs leave cores idle that the drawn core can use.
+# stage's long last runs leave cores idle that the drawn core can use. Their
+# cores add up to the machine's and no more: with eleven runs on eight cores
+# every ngspice run took 1.6 to 1.8 times the CPU time that it takes alone.
+CORES       := $(shell nproc)
+CORE_CORES  := $(if $(filter 1 2 3,$(CORES)),1,2)
+STAGE_CORES := $(shell echo $$(( $(CORES) > $(CORE_CORES) ? $(CORES) - $(CORE_CORES) : 1 )))
+
 signoff: setup layout $(LOGIC)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    cores=$$(if [ $$name = hebline ]; then nproc; else echo 3; fi); \
+	    cores=$$(if [ $$name = hebline ]; then echo $(STAGE_CORES); else echo $(CORE_CORES); fi); \
 	    ( signoff run $$config -j $$cores > build/logs/$$name.log 2>&1; \
 	      echo $$? > build/logs/$$name.status ) & \
 	done; wait
