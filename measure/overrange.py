@@ -48,32 +48,27 @@ def main():
     folder, header, netlist, vdd = probe.environment()
     session = probe.Session(folder, probe.deck(header, netlist, POINTS), "range")
     runs = {}
-
-    def run(code):
-        if code not in runs:
-            (c0, gain, c3), (v, residue), targets = probe.measure(session, code, POINTS, vdd)
-            runs[code] = (c0, gain, c3, v, residue, targets)
-        return runs[code]
-
     try:
-        _, gain_mid, _, _, _, targets = run(probe.MID_CODE)
+        # the mid code only predicts the others, so its run stops after the fit conversions
+        (_, gain_mid, _), _, targets = probe.measure(session, probe.MID_CODE, probe.FIT_POINTS, vdd)
         predicted = probe.predicted(gain_mid, targets)
         top = top_code(predicted)
         reset = top_code(predicted, RESET_GAIN)
-        run(top)
-        run(reset)
+        for code in sorted({top, reset}):
+            (c0, gain, c3), (v, residue), _ = probe.measure(session, code, POINTS, vdd)
+            runs[code] = (c0, gain, c3, v, residue)
     finally:
         session.close()
 
     fit = len(probe.FIT_POINTS)
-    for number, (c0, gain, c3, v, residue, _) in sorted(runs.items()):
+    for number, (c0, gain, c3, v, residue) in sorted(runs.items()):
         print(f"# code {number}: gain {gain:.4f}, cubic {c3:.3f}, reach {1e3 * reach(c0, gain, c3):.2f} mV")
         for level, value in zip(v[fit:], residue[fit:]):
             print(f"#   v {1e3 * level:8.2f} mV  residue {1e3 * value:8.2f} mV")
 
     # A die at the reset gain is the code just below it, its transfer scaled up to that gain
     # with the compression kept in proportion (a step of at most 2%).
-    c0, gain, c3, v, residue, _ = runs[reset]
+    c0, gain, c3, v, residue = runs[reset]
     scale = RESET_GAIN / gain
     edge = float(np.max(np.abs(v[fit:])))
     peak_reset = max(abs(c0 + scale * (gain * level + c3 * level**3)) for level in (edge, -edge))
