@@ -16,7 +16,7 @@ with its extracted netlist.
                    ▲ DAC and dither switches                           ▲ held tail, cascode, CM lines
  VREFP/VREFN ─► ladder ──► comparator x6 ──► THERM[6:1]     gain_ota ◄── amp_core (replica) ──► cm_amp
  CLK, EN ─────► clockgen (phases, strobe, switch drivers)    bias ──► gain_ota, cm_amp
- DITHER, TRIM[3:0] ◄── hebline_digital (LFSR, correction, estimator, trim) ◄── THERM, backend code
+ DITHER, TRIM[4:0] ◄── hebline_digital (LFSR, correction, estimator, trim) ◄── THERM, backend code
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/hebline_stage.sp`
@@ -171,31 +171,42 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
   and sees CLK, EN and THERM of the stage, a reset pulse at the start and BACKEND held at code 128.
   The logic sets DITHER for the next conversion at the rising CLK edge, so the bit is read with
   the residue and must not change between the falling edge and that instant. TRIM must hold one
-  code over the fitted conversions (mid code 8, because the logic holds adaptation for 32
-  conversions after reset), and the bench prints it as `trim_code`.
+  code over the fitted conversions, and the bench prints it as `trim_code`. The bench stands for a
+  typical die that wakes with its trim found and held, so make builds the logic for it with its
+  power-on code at mid code 16 (`-P hebline_digital.TRIM_RESET=16`). The product's power-on code
+  is 7, which the estimator leaves only after some 41,000 conversions.
 - error_lsb fits residue = c0 + c1 v + c3 v^3 over the conversions, where v = Vin - D Vr/4 + t Vr/16,
   clips the residue to the backend's +/-0.5 V, inverts the fit and reports the largest error of the
   reconstructed input in 10-bit LSB. Vr is the mean reference measured at the stage's pins, because
   the converter's full scale is the reference that reaches it. The residue is not quantised.
 - gain is c1 of the same fit.
 - The settle bench steps the input to both ends of full scale, where the forced dither gives the
-  largest nominal residue (v = +/-93.75 mV), and holds each step for 150 ns of amplification. The
+  largest nominal residue (v = +/-93.75 mV), and holds each step for 150 ns of amplification, the
+  negative step after a short conversion and the positive one after the negative. The
   figure is the time from AMP rising until the residue stays within 1 mV of its value 1 ns before
   the next CLK edge.
-- The wake bench starts from a long power-down and alternates +/-50 mV inputs. The figure is the
-  time from EN rising after which every gain estimate stays within 1% of the last.
+- The wake bench starts from a long power-down, with one conversion before EN rises, and
+  alternates +/-50 mV inputs for 1.5 us after it. The figure is the time from EN rising after which
+  every gain estimate stays within 1% of the last.
 - The noise figure is an estimate from .noise at 85 C: the noise across the sampling capacitors in
   the track configuration adds one for one, and the amplifier's output noise in the amplify
   configuration (top plates held at VCMI through their switch) is divided by the amplifier gain and
   by beta. Both are integrated from 1 Hz to 100 GHz. In this bench the next stage is its 265 fF
   sampling capacitance, because its own sampled noise belongs to it.
 - The threshold bench searches each comparator's threshold with six halvings of a +/-16 mV window
-  and one strobe a run (0.5 mV resolution). The threshold_cm row moves the input common mode by
-  +/-100 mV with the reference held on vcm.
+  and one strobe a run (0.5 mV resolution). Its command builds the ladder and comparator lines
+  from `cells/hebline_stage.sp`, so the comparators see their taps as the stage wires them. A
+  comparator that decides one way over the whole window reports the window's end, a lower bound
+  of its error. The threshold_vcm row runs it at vcm, and the threshold_cm row moves the input
+  common mode by +/-100 mV with the reference held on vcm.
 - The range bench runs the stage without its comparators, the code of each conversion set by the
-  bench, at the fast corner. It takes the TRIM code with the highest gain that the trim window
-  (3.9 +/- 1.5%) accepts and puts Vr/8 + Vr/16 + 33.5 mV on the amplifier input past every
-  threshold (tracking, comparator mismatch and pair offset from the range budget).
+  bench, at the fast corner. It predicts every TRIM code's gain from a mid-code run and the
+  replica targets, and runs two codes: the one with the highest gain that the trim window
+  (3.9 +/- 1.5%) accepts, and the one just below 3.98, whose transfer is scaled up to 3.98 with
+  its compression in proportion, because the power-on code puts a die at +3 sigma at or below
+  that gain. Each puts Vr/8 + Vr/16 + 33.5 mV on the amplifier input past every threshold
+  (tracking, comparator mismatch and pair offset from the range budget), and peak_residue_mv is
+  the larger peak of the two.
 - The near-Nyquist bench drives a -1 dBFS sine at 4.84375 MHz (31/64 of the clock) through the whole
   stage at slow. The top plates during amplification give the held input back through a fitted
   beta, and code_span_mv is its largest distance from the centre of the chosen code. The 73.5 mV
@@ -203,18 +214,19 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 - The tracking bench drives the array alone with a -1 dBFS tone at 4.6875 MHz (bin 15 of 32
   coherent conversions, the nearest odd bin below 4.9 MHz) and takes HD3 of the held top-plate
   difference after its delay is removed.
-- The trim search starts at TRIM code 8 and moves, as the estimator's outer loop will, only while
-  the gain lies outside 3.9 +/- 1.5%, to the code that the replica targets predict from the last
-  measured gain. Its gain at every code is that prediction from the measured mid-code gain, and it
-  runs with a relative tolerance of 1e-3, which moved a sample's gain by 0.04%.
+- The trim search starts at the power-on code 7 and moves, as the estimator's outer loop does,
+  only while the gain lies outside 3.9 +/- 1.5%, to the code that the replica targets predict
+  from the last measured gain. It prints the measured gain at mid code, at the power-on code and
+  at the code that it picks, and runs with a relative tolerance of 1e-3, which moved a sample's
+  gain by 0.04%.
 - Ideal elements appear only in benches, as instruments: 0 V series sources that open the loops
   for their loop gain, a noiseless probe across the sampling capacitors, the switches that force
   loop nodes in the startup bench, the static phase levels of the noise bench, the bench-set
   codes of the range and trim benches, and the XSPICE bridges between the stage and
-  hebline_digital in the stage bench, which also hold TRIM3 high until 30 ns after the start
+  hebline_digital in the stage bench, which also hold TRIM4 high until 30 ns after the start
   because d_cosim outputs are zero in the operating point. No cell holds one.
 - The settle, wake and near-Nyquist benches take DITHER from a seeded 31-bit LFSR sequence and
-  hold TRIM at mid code 8 with bench sources.
+  hold TRIM at mid code 16 with bench sources.
 - The flow bench runs the ORFS flow on sky130hd with slow (ss, 1.60 V, -40 C) and fast (ff,
   1.95 V, -40 C) Liberty, which bound the specification's slow and fast corners. It then times the
   final database once for each corner, with that corner's Liberty alone, parasitics extracted with
@@ -222,21 +234,26 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
   slack figure is the worse of setup and hold at its corner, and violations counts the router's
   remaining DRC markers and the nets that break the antenna rule.
 
-- The logic bench runs both Icarus benches. The estimator bench drives the real-number model with
-  paired inner-code inputs (one with each dither sign) in four known-answer cases, an ideal stage,
-  a known gain and cubic, and mid-code gains 3% too high and too low, then a stopped-clock
-  power-down and a sleep with the clock running. It prints the number of failed checks. The
-  reset bench counts X or Z on every output bit after reset and after an EN toggle.
-- The model bench runs at each corner. It fits offset, gain and cubic to nine conversions of the
-  stage at the converter's own 100 ns clock with bench-set codes (six for the fit, three for the
-  check, one of them on an end code), reads the replica target at every TRIM code from the same
-  run, runs the noise bench's deck and the tracking bench's deck at that corner, and takes the
+- The logic bench runs both Icarus benches. The estimator bench drives the real-number model, whose
+  gain follows the five-bit TRIM, with paired inner-code inputs (one with each dither sign) in four
+  known-answer cases, an ideal stage, a known gain and cubic, and mid-code gains 3% too high and too
+  low. Every case starts at the power-on code 7 and must move up into the window and hold there.
+  A stopped-clock power-down and a sleep with the clock running follow. It prints the number of
+  failed checks. The reset bench counts X or Z on every output bit after reset and after an EN
+  toggle.
+- The model bench runs at each corner. It fits offset, gain and cubic to four conversions of the
+  stage at mid code and the converter's own 100 ns clock with bench-set codes, and converts seven
+  more that the fit does not use (both dither signs at the codes -2, -1 and +1, and an end code).
+  It measures the stage gain at TRIM codes 0, 7, 16 and 31 from a pair of conversions of one
+  dither sign at each, and gives the model every other code's gain by linear interpolation in the
+  replica target, read at every code from the same runs. It runs the noise bench's deck and the
+  tracking bench's deck at that corner, and takes the
   dither unit's three-sigma mismatch from its area and the kit's cap_mim matching (0.47 %um). The
   model then runs with the estimator RTL on Verilator for 2^20 + 2^14 conversions of a -1 dBFS
-  tone at 4.9005 MHz (bin 8029 of 16384) with the measured noise as seeded Gaussian input noise.
-  sndr_db is taken on the last 16384 DOUT samples. residue_error_pct is the largest difference
-  between the model's residue and the transistor residue at the three check conversions, in
-  percent of the 1 V full scale.
+  tone at 4.9005 MHz (bin 8029 of 16384) with the measured noise as seeded Gaussian input noise,
+  from the power-on TRIM code. sndr_db is taken on the last 16384 DOUT samples.
+  residue_error_pct is the largest difference between the model's residue and the transistor
+  residue at the seven check conversions, in percent of the 1 V full scale.
 
 ## 6. Documents
 
