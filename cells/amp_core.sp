@@ -101,18 +101,30 @@ xpcmgm cmg    topb   cmgm   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xccmgm  cmgm   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------
-* Replica, half width, half current, double load
+* Replica, a full copy of the main amplifier
 * ----------------------------------------------------------------------
+* The replica's offset against its 50 mV step moves the gain one for one,
+* so its pair has the main pair's four units a side (about 3.9 mV at one
+* sigma, 8% of gain). It runs at the main pair's current density, so it
+* takes the main pair's current and loads.
 
 xra1   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xra2   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xra3   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xra4   rdn    rip    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xrb1   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xrb2   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xrb3   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xrb4   rdp    rin    rtm    vss  sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 xka1   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xka2   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xka3   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xka4   ron    casc   rdn    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkb1   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkb2   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb3   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb4   rop    casc   rdp    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail line diode and replica tail
 xd     tail   tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -124,24 +136,36 @@ xs5    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.
 xs6    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs7    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs8    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs9    rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs10   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs11   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs12   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs13   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs14   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs15   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs16   rtm    tail   vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load, each leg two main units in series
-xrl3   vdd    rlp1   vss  sky130_fd_pr__res_high_po w=1 l=13.7
-xrl4   rlp1   rop    vss  sky130_fd_pr__res_high_po w=1 l=13.7
-xrl5   vdd    rln1   vss  sky130_fd_pr__res_high_po w=1 l=13.7
-xrl6   rln1   ron    vss  sky130_fd_pr__res_high_po w=1 l=13.7
-xrx3   rop    rxp1   vss  sky130_fd_pr__res_high_po w=1 l=32.4
-xrx4   rxp1   rcm    vss  sky130_fd_pr__res_high_po w=1 l=32.4
-xrx5   rcm    rxn1   vss  sky130_fd_pr__res_high_po w=1 l=32.4
-xrx6   rxn1   ron    vss  sky130_fd_pr__res_high_po w=1 l=32.4
+* loads as the main pair's
+xrl3   vdd    rop    vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrl4   vdd    ron    vss  sky130_fd_pr__res_high_po w=1 l=13.7
+xrx3   rop    rcm    vss  sky130_fd_pr__res_high_po w=1 l=32.4
+xrx4   rcm    ron    vss  sky130_fd_pr__res_high_po w=1 l=32.4
 
 xqa1   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqa2   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqa3   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqa4   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa5   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa6   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa7   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqa8   rop    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqb1   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqb2   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqb3   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xqb4   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb5   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb6   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb7   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xqb8   ron    cmg    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends amp_core

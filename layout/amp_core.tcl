@@ -24,21 +24,22 @@ set kinds {
 # Rows, bottom to top
 # ----------------------------------------------------------------------
 # One symbol is one unit. MOS nets are gate, source and drain, resistor
-# and capacitor nets are top and bottom. A replica leg is two load units
-# in series, so it has two symbols. d is a dummy.
+# and capacitor nets are top and bottom. d is a dummy. The replica is a
+# full copy of the main amplifier, and each of its groups shares the
+# centroid of the main groups in its row.
 set rows {
-    tail    vss  {d T T R T T R T T R T T R D R T T R T T R T T R T T d}
+    tail    vss  {d T R T R T R T R T R T R T R T R D R T R T R T R T R T R T R T R T d}
                  {D {tail vss tail} T {tailm vss tm} R {tail vss rtm} d {vss vss vss}}
-    pair    vss  {d A B C A B D D B A C B A d}
+    pair    vss  {d A B C D B A D C C D A B D C B A d}
                  {A {inp tm dn} B {inn tm dp} C {rip rtm rdn} D {rin rtm rdp} d {vss vss vss}}
-    cascode vss  {d A B C A B D D B A C B A d}
+    cascode vss  {d A B C D B A D C C D A B D C B A d}
                  {A {cascm dn vresn} B {cascm dp vresp} C {casc rdn ron} D {casc rdp rop} d {vss vss vss}}
-    source  vdd  {d A B C A B D A B C A B D D B A C B A D B A C B A d}
+    source  vdd  {d A B C D B A D C C D A B D C B A A B C D B A D C C D A B D C B A d}
                  {A {cmgm vdd vresp} B {cmgm vdd vresn} C {cmg vdd rop} D {cmg vdd ron} d {vdd vdd vdd}}
-    load    vss  {d P A N M B Q d}
-                 {A {vdd vresp} B {vdd vresn} P {vdd rlp1} Q {rop rlp1} N {vdd rln1} M {ron rln1} d {vss vss}}
-    cross   vss  {d P A N M B Q d}
-                 {A {cmm vresp} B {cmm vresn} P {rxp1 rop} Q {rxp1 rcm} N {rxn1 rcm} M {rxn1 ron} d {vss vss}}
+    load    vss  {d A C D B d}
+                 {A {vdd vresp} B {vdd vresn} C {vdd rop} D {vdd ron} d {vss vss}}
+    cross   vss  {d A C D B d}
+                 {A {cmm vresp} B {cmm vresn} C {rcm rop} D {rcm ron} d {vss vss}}
     loadcap vss  {L} {L {vresp vresn}}
     nswitch vss  {T C G}
                  {T {top tail tailm} C {top casc cascm} G {top cmg cmgm}}

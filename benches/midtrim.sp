@@ -1,0 +1,86 @@
+midtrim replica loop and main pair at mid trim, operating point and DC transfer
+* ----------------------------------------------------------------------
+* midtrim.sp   Mid-trim gain and its offset terms
+* ----------------------------------------------------------------------
+.option num_threads=1 gminsteps=0
+
+* The loops' operating point takes some 30 s of gmin and source stepping
+* from zero, and converges at once from near its typical solution.
+.nodeset v(tail)=0.68 v(cmg)=0.77 v(rop)=1.45 v(ron)=1.23 v(xg.y)=0.29
+.nodeset v(vresp)=1.34 v(vresn)=1.34 v(rcm)=1.34
+
+* supply and enable
+vdd  vdd 0 {vdd}
+ven  enx 0 {vdd}
+ren  enx en 50
+
+* reference ladder, trim at mid code 16
+vrefp refp_src 0 {vcm + vref/2}
+vrefn refn_src 0 {vcm - vref/2}
+rrefp refp_src refp 10
+rrefn refn_src refn 10
+vtrlo trim_lo  0 0
+vtrhi trim_hi  0 {vdd}
+xl   refp refn en trim_lo trim_lo trim_lo trim_lo trim_hi l15 l25 l35 l45 l55 l65
++    vcmi rip rin tgtp tgtn vdd 0 ladder
+
+* ----------------------------------------------------------------------
+* Drives
+* ----------------------------------------------------------------------
+* Both ramps start after the operating point and run slowly against the
+* loads' time constants. vmain sweeps the main pair's input difference
+* about VCMI with the top switch closed, as while the array tracks. vrep
+* sits in series with the replica's inputs, so that with the tail line
+* held it finds the replica's own offset. The DC sweeps of the same
+* drives fell back on source stepping at nearly every point.
+vmain drive 0 pwl(0 0 0.5u -0.03 9.5u 0.03)
+emp   inp vcmi value = { v(drive)/2 }
+emn   inn vcmi value = { -v(drive)/2 }
+vrep  rdrive 0 pwl(0 0 0.5u 0 9.5u -0.1)
+erp   ripg rip value = { v(rdrive)/2 }
+ern   ring rin value = { -v(rdrive)/2 }
+
+* tail line hold, open until the operating point is known
+vhold hold 0 0
+rhold hold tail 1e12
+
+* next-stage load
+clp  vresp 0 0.5p
+cln  vresn 0 0.5p
+
+* ----------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------
+xa   inp inn vresp vresn ripg ring rop ron rcm tail casc cmg vdd 0 vdd 0 amp_core
+xg   rop ron tgtp tgtn tail nb pb pcas en enb vdd 0 gain_ota
+xc   rcm vcmo cmg nb pb pcas en vdd 0 cm_amp
+xb   en enb nb pb pcas casc vcmo vdd 0 bias
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* loop equilibrium
+op
+let step   = v(rip) - v(rin)
+let target = v(tgtp) - v(tgtn)
+let output = v(rop) - v(ron)
+let line   = v(tail)
+set held = "$&line"
+echo "step_v $&step" > midtrim_scalars.txt
+echo "target_v $&target" >> midtrim_scalars.txt
+echo "replica_out_v $&output" >> midtrim_scalars.txt
+echo "tail_line_v $&line" >> midtrim_scalars.txt
+
+* both ramps with the tail line held at the equilibrium
+alter vhold dc = $held
+alter rhold = 1
+tran 20n 9.5u 0.5u
+let x    = v(drive)
+let vout = v(vresp) - v(vresn)
+let rx   = v(rdrive)
+let rout = v(rop) - v(ron)
+wrdata midtrim_ramps.dat x vout rx rout
+.endc
+.end
