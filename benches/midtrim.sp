@@ -51,7 +51,26 @@ cln  vresn 0 0.5p
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
-xa   inp inn vresp vresn ripg ring rop ron rcm tail casc cmg vdd 0 vdd 0 amp_core
+* The kit draws each device's mismatch as its instance is expanded, in
+* netlist order. The clock generator and the array, idle with CLK high,
+* stand before the amplifier as in the trim search's deck, so that a seed
+* draws the same die here and there.
+vclk  clk  0 {vdd}
+vdith dith 0 0
+vth   th   0 0
+rvinp vinp vcmi 1meg
+rvinn vinn vcmi 1meg
+xclock clk en dith th th th th th th
++      top topb trk trkb amp ampb strb
++      up1 up1b dn1 dn1b up2 up2b dn2 dn2b up3 up3b dn3 dn3b
++      up4 up4b dn4 dn4b up5 up5b dn5 dn5b up6 up6b dn6 dn6b
++      tup tupb tdn tdnb vdd 0 clockgen
+xarray vinp vinn refp refn vcmi topp topn top topb trk trkb amp ampb
++      up1 up1b dn1 dn1b up2 up2b dn2 dn2b up3 up3b dn3 dn3b
++      up4 up4b dn4 dn4b up5 up5b dn5 dn5b up6 up6b dn6 dn6b
++      tup tupb tdn tdnb vdd 0 sample_array
+
+xa   inp inn vresp vresn ripg ring rop ron rcm tail casc cmg top topb vdd 0 amp_core
 xg   rop ron tgtp tgtn tail nb pb pcas en enb vdd 0 gain_ota
 xc   rcm vcmo cmg nb pb pcas en vdd 0 cm_amp
 xb   en enb nb pb pcas casc vcmo vdd 0 bias
