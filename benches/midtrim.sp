@@ -95,7 +95,7 @@ echo "tail_line_v $&line" >> midtrim_scalars.txt
 * both ramps with the tail line held at the equilibrium
 alter vhold dc = $held
 alter rhold = 1
-tran 20n 9.5u 0.5u
+tran 50n 9.5u 0.5u
 let x    = v(drive)
 let vout = v(vresp) - v(vresn)
 let rx   = v(rdrive)
