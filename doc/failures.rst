@@ -603,3 +603,24 @@ schematic. Each entry gives what was seen, the cause and the fix.
        lay within it of the -10 mV point of the search grid.
      - The level sources and the operating point are kept, and every decision of the 50
        samples and the common-mode runs is as before.
+   * - amp_core (mid-trim bench)
+     - Over 50 mismatch samples at tt the mid-trim gain spread 12.7% at one sigma (mean
+       -3.0%), so its three-sigma band of -41% to +35% lay outside the trim range.
+     - The half-scale replica's pair (two units a side) held 4.6 mV of offset against its
+       50 mV step (9.1% of gain), and the gain OTA 20.9 mV against its 227 mV target (9.2%).
+     - The replica became a full copy of the main amplifier (four pair units a side, 16
+       tail units, single loads), so its offset fell to 3.65 mV (7.4%), inside its 8%
+       budget. The stage power at tt rose from 1.03 to 1.28 mW.
+   * - midtrim (bench)
+     - A run took 8.5 minutes at tt, and the mismatch samples longer.
+     - The DC sweeps of the pair drives fell back on source stepping at nearly every point,
+       and the held tail line left the OTA's inner nodes against their rails.
+     - The operating point starts from node sets, and both drives are slow ramps of one
+       transient with the tail line held: 10 to 20 s a sample.
+   * - midtrim (bench)
+     - The mid-trim bench and the trim search gave different dies for the same seed.
+     - The kit draws each device's mismatch as its instance is expanded, in netlist order,
+       and the first bench held only the loop's blocks.
+     - The clock generator and the array stand before the amplifier as in the trim search's
+       deck. The same-die check against the stage bench uses a deck whose devices come in
+       the stage bench's order (tail lines of the three dies within 0.13 mV).

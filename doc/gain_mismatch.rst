@@ -1,0 +1,62 @@
+=========================================
+Hebline Gain over Mismatch
+=========================================
+
+1. Design
+=========
+
+The replica loop sets the stage gain. The replica, a full copy of the main amplifier, sees the
+step s = RIP - RIN (50 mV, Vr/10), and ``gain_ota`` drives the tail line until the replica's output
+equals the target T = TGTP - TGTN taken from the target divider at the TRIM code. The main pair
+shares the tail line, so on a die
+
+    G = beta r (1 + e_ota) (1 + e_match) / (1 + V_rep / s)
+
+where beta is the array's attenuation, r = T/s the divider ratio (4.545 at code 16), V_rep the
+replica pair's input offset, e_ota the OTA's offset against T as a fraction of T, and e_match the
+main pair's small-signal gain against the replica's chord free of its offset (load and tail
+matching, and the chord's own compression). Each term moves the gain one for one, so each is
+budgeted at one sigma over 50 samples at tt:
+
+==========================  ===========  =================================================
+Term                        Budget       Lever
+==========================  ===========  =================================================
+Replica pair offset         8 %          pair area, at most twice the half-scale replica's
+Gain OTA offset             1.5 %        the OTA's own offset, 3.4 mV against 227 mV
+Target divider              1 %          unit area and count of the divider
+Main-to-replica match       1 %          the replica as a copy of the main amplifier
+==========================  ===========  =================================================
+
+Quadrature sum of the budgets is 8.3% at one sigma, so the mid-trim gain lies within -25% to
++25% at three sigma, one step inside the trim range of -32% to +30%.
+
+2. Measurement
+==============
+
+The ``midtrim`` bench finds each term on one die. Its operating point gives s, T and the replica's
+output, so e_ota = (ROP - RON)/T - 1 and r = T/s. With the tail line then held at its operating
+point, one slow ramp in series with the replica's inputs finds V_rep where the replica's output
+crosses zero, and a second ramp across the main pair's inputs, with the top switch closed as
+while the array tracks, gives the main pair's small-signal gain A. The stage gain is
+0.85895 A, the ratio of the stage bench's fitted gain to A on the nominal die (``gain_terms``
+bench at tt). The row ``midtrim_gain`` holds the gain's error against 3.9 within -30% to +28% at
+three sigma over 50 samples, and the bench's other figures give each term.
+
+The kit draws a device's mismatch as its instance is expanded, in netlist order, so the bench's
+clock generator and array stand before the amplifier as in the trim search's deck, and a sample
+seed names the same die in both. A copy of the bench whose devices come in the stage bench's order
+(``benches/midtrim_check.sp``, ``signoff sim sweeps/hebline_sweeps.toml stage midtrim_check
+--corner tt -j 3``) was run once against the stage bench on three samples, with the full replica
+and the first gain OTA (commit 2065eb4). The table below gives the two gains.
+
+=======  ===============  =============  ===========  ===========================
+Die      Tail line (V)    midtrim gain   stage gain   Difference
+=======  ===============  =============  ===========  ===========================
+nominal  0.67933          3.8771         3.8814       -0.11 %
+1        0.68069          3.9168         3.9331       -0.41 %
+2        0.66854          3.5624         3.5634       -0.03 %
+3        0.68158          3.9502         3.9628       -0.32 %
+=======  ===============  =============  ===========  ===========================
+
+The tail line of each die agrees between the two decks within 0.13 mV, so the dies are the same,
+and the bench gives the stage bench's gain within 0.41% on them, against the 1.5% trim window.
