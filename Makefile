@@ -16,7 +16,7 @@ LOGIC     := build/hebline_digital.vvp
 CROSSINGS := slow_hot,fast_low,slow_low_rc,fast_high_rc
 CROSSING_BENCHES := settle loops startup threshold tracking
 
-.PHONY: all setup stage layout layout-plot flow test unit signoff pending stimulus lock plots docs crossings trim clean
+.PHONY: all setup stage layout layout-plot flow test unit signoff pending stimulus lock plots docs crossings trim taps clean
 
 all: test
 
@@ -55,6 +55,12 @@ crossings: setup layout
 # the trim search over 50 mismatch samples, outside CI
 trim: setup layout
 	signoff sim sweeps/hebline_sweeps.toml trim --corner tt -j 8 --out build/trim
+
+# the replica target at every TRIM code, nominal and over 50 mismatch
+# samples, outside CI
+taps: setup
+	signoff sim sweeps/hebline_sweeps.toml taps --corner tt --samples 0 --out build/taps
+	signoff sim sweeps/hebline_sweeps.toml taps --corner tt -j 2 --out build/taps_mismatch
 
 plots: setup
 	$(BIN)/python doc/plots.py

@@ -170,7 +170,7 @@ module estimator_tb;
         stage.set_param("noise_rms", 200e-6);
         stage.set_param("seed", 11.0);
         for (int k = 0; k < 32; k++)
-            stage.set_param($sformatf("trim_ratio%0d", k), (34.0 + k) / 50.0);
+            stage.set_param($sformatf("trim_ratio%0d", k), stage.nominal_ratio(k));
         for (int k = 1; k <= 6; k++)
             stage.set_param($sformatf("threshold_offset%0d", k), 0.0);
     endtask
@@ -197,7 +197,7 @@ module estimator_tb;
 
     function automatic bit in_window(input real gain, input int code);
         real gain_at_code;
-        gain_at_code = gain * (34.0 + code) / 50.0;
+        gain_at_code = gain * stage.nominal_ratio(code);
         return gain_at_code > TRIM_LOW && gain_at_code < TRIM_HIGH;
     endfunction
 
@@ -243,7 +243,7 @@ module estimator_tb;
     // gain and cubic that the averaged weights return, against the stage at TRIM
     task automatic check_coefficients(input string name, input real gain, input real cubic, input bit ideal);
         real w1, w3, gain_found, cubic_found, ratio;
-        ratio = (34.0 + trim) / 50.0;
+        ratio = stage.nominal_ratio(trim);
         w1 = w1_sum / window_count;
         w3 = w3_sum / window_count;
         gain_found  = 1.0 / w1;
@@ -267,7 +267,7 @@ module estimator_tb;
         check($sformatf("%s: TRIM %0d after reset, the power-on code %0d", name, trim_start, dut.TRIM_RESET),
               trim_start == dut.TRIM_RESET);
         check($sformatf("%s: TRIM %0d, expected %0d, stage gain there %.4f", name, trim, expected,
-                        gain * (34.0 + trim) / 50.0),
+                        gain * stage.nominal_ratio(trim)),
               trim == expected && in_window(gain, trim));
         check($sformatf("%s: %0d moves, all up, the last at conversion %0d (max %0d), none out of the window once in",
                         name, trim_moves, trim_last_move, SETTLE_MAX),
@@ -325,6 +325,8 @@ module estimator_tb;
     // ------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------
+    real gain_high, gain_low;
+
     initial begin
         // an ideal stage holds the cubic weight at zero
         run_case("ideal", 3.87, 0.0, 311296);
@@ -342,14 +344,16 @@ module estimator_tb;
         check_wake("stopped-clock sleep", 0);
         check_wake("clocked sleep", 5);
 
-        // mid-code gains outside the window; one code each lands inside
-        run_case("gain high", 4.149, -11.0, 311296);
-        check_trim("gain high", 13, 4.149);
-        check_coefficients("gain high", 4.149, -11.0, 0);
+        // mid-code gains outside the window, each 3.9 at one code
+        gain_high = 3.9 / stage.nominal_ratio(13);
+        run_case("gain high", gain_high, -11.0, 311296);
+        check_trim("gain high", 13, gain_high);
+        check_coefficients("gain high", gain_high, -11.0, 0);
 
-        run_case("gain low", 3.679, -11.0, 311296);
-        check_trim("gain low", 19, 3.679);
-        check_coefficients("gain low", 3.679, -11.0, 0);
+        gain_low = 3.9 / stage.nominal_ratio(19);
+        run_case("gain low", gain_low, -11.0, 311296);
+        check_trim("gain low", 19, gain_low);
+        check_coefficients("gain low", gain_low, -11.0, 0);
 
         $display("failures = %0d", failures);
         $finish(0);

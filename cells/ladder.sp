@@ -232,15 +232,14 @@ XCRIN  RIN   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------
 * Replica target divider
 * ----------------------------------------------------------------------
-* Units of 997 ohm (w=1.41 l=3.2), 110 units, about 4.6 uA. With ratio
-* r = 0.4545 and trim step s = 0.02 the divider holds 1/(r*s) = 110
-* units: one from VREFP to TGTP, 34 = (1 - 16s)/s from TGTP to tap d0
-* (TRIM 0), 31 single-unit steps d0..d31, and 1/(r*s) - 66 = 44 from
-* d31 to RBOT. A new r changes only that bottom leg (a unit is l = 3.2 um
-* plus about 1.12 um of end resistance). At mid trim (TRIM 16) the
+* Units of 1015 ohm at tt (w=1.41 l=3.2), 110 units, about 4.5 uA. With
+* ratio r = 0.4545 the divider holds 50/r = 110 units: one from VREFP to
+* TGTP, 50 from TGTP to tap d16 (TRIM 16), 15 from d16 to d31 and 44
+* from d31 to RBOT. A new r changes only that bottom leg. At mid trim the
 * replica chord target is 10*r = 4.545, which centres the stage gain
 * between the slow and fast corners with the NMOS top-plate switches.
 XRD1   VREFP TGTP  VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+* TGTP to d0, 34 units: code 0 at 0.68 of code 16
 XRD2   TGTP  u1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD3   u1    u2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD4   u2    u3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -275,22 +274,30 @@ XRD32  u30   u31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD33  u31   u32   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD34  u32   u33   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD35  u33   d0    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD36  d0    d1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD37  d1    d2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD38  d2    d3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD39  d3    d4    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD40  d4    d5    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD41  d5    d6    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD42  d6    d7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD43  d7    d8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD44  d8    d9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD45  d9    d10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD46  d10   d11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD47  d11   d12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD48  d12   d13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD49  d13   d14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD50  d14   d15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRD51  d15   d16   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+* d0 to d16 geometric, each tap 2.44 % above the one below. Single units
+* stepped 2.9 % near code 0, and the trim window needs every step below
+* 3 % with the segment's mismatch on top. A segment of u units is drawn
+* at l = 4.407 u - 1.207 um, because its head and fixed extension read
+* as 1.207 um of body at every length. The 16 lengths add up to 16 units
+* (51.2 um), which keeps code 16, and its share of heads, where the equal
+* units had it.
+XRD36  d0    d1    VSS sky130_fd_pr__res_high_po w=1.41 l=2.45
+XRD37  d1    d2    VSS sky130_fd_pr__res_high_po w=1.41 l=2.54
+XRD38  d2    d3    VSS sky130_fd_pr__res_high_po w=1.41 l=2.63
+XRD39  d3    d4    VSS sky130_fd_pr__res_high_po w=1.41 l=2.72
+XRD40  d4    d5    VSS sky130_fd_pr__res_high_po w=1.41 l=2.82
+XRD41  d5    d6    VSS sky130_fd_pr__res_high_po w=1.41 l=2.92
+XRD42  d6    d7    VSS sky130_fd_pr__res_high_po w=1.41 l=3.02
+XRD43  d7    d8    VSS sky130_fd_pr__res_high_po w=1.41 l=3.12
+XRD44  d8    d9    VSS sky130_fd_pr__res_high_po w=1.41 l=3.23
+XRD45  d9    d10   VSS sky130_fd_pr__res_high_po w=1.41 l=3.33
+XRD46  d10   d11   VSS sky130_fd_pr__res_high_po w=1.41 l=3.44
+XRD47  d11   d12   VSS sky130_fd_pr__res_high_po w=1.41 l=3.56
+XRD48  d12   d13   VSS sky130_fd_pr__res_high_po w=1.41 l=3.67
+XRD49  d13   d14   VSS sky130_fd_pr__res_high_po w=1.41 l=3.79
+XRD50  d14   d15   VSS sky130_fd_pr__res_high_po w=1.41 l=3.92
+XRD51  d15   d16   VSS sky130_fd_pr__res_high_po w=1.41 l=4.04
+* d16 to d31 single units, 2.0 % down to 1.56 % a step, code 31 at 1.30
 XRD52  d16   d17   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD53  d17   d18   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD54  d18   d19   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -306,6 +313,7 @@ XRD63  d27   d28   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD64  d28   d29   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD65  d29   d30   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD66  d30   d31   VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+* bottom leg
 XRD67  d31   v1    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD68  v1    v2    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRD69  v2    v3    VSS sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -193,8 +193,9 @@ skipped by both loops, and the step sizes shrink in gears counted in conversions
 
 An outer loop keeps the analog gain in its window. TRIM moves by one step only when the gain
 estimate leaves 3.9 +/- 1.5%, the weights take the nominal step ratio of the replica target at the
-move, and adaptation holds for 16 conversions while the replica loop settles. The replica gain at
-code K is (42 + K)/50 of its mid-code value.
+move, and adaptation holds for 16 conversions while the replica loop settles. The replica gain
+rises 2.44% a code from 0.68 of its mid-code value at code 0 to code 16, then one divider unit
+of 50 a code, 2.0% falling to 1.56%, to 1.30 at code 31.
 
 The reset values are the typical-corner weights. EN never resets a register, and EN low restarts a
 32-conversion hold-off whose release is synchronised to CLK, so the weights found before a sleep

@@ -24,7 +24,8 @@ MID_CODE = 16
 TRIM_BITS = 5
 
 # power-on TRIM code of hebline_digital (its TRIM_RESET), which puts a die at +3 sigma of the
-# mid-trim gain row at or below 3.98 at the fast corner
+# mid-trim gain row at or below 3.98 at the fast corner. The geometric taps hold it at 0.805 of
+# code 16, against 0.82 with equal units: lower by less than a step, so the code stayed.
 RESET_CODE = 7
 
 # fit points (Vin, D, t) at +a, -a, +b and -b on the amplifier input. The loops start from

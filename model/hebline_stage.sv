@@ -33,9 +33,32 @@ module hebline_stage_model (
     real threshold_offset [1:6];
     integer seed      = 1;
 
+    // nominal replica target against code 16, as rtl/trim_tables.py
+    // computes it from the divider in cells/ladder.sp
+    function automatic real nominal_ratio(input int code);
+        case (code)
+            0:   nominal_ratio = 0.680000;     1:   nominal_ratio = 0.696596;
+            2:   nominal_ratio = 0.713601;     3:   nominal_ratio = 0.731014;
+            4:   nominal_ratio = 0.748836;     5:   nominal_ratio = 0.767111;
+            6:   nominal_ratio = 0.785841;     7:   nominal_ratio = 0.805024;
+            8:   nominal_ratio = 0.824661;     9:   nominal_ratio = 0.844797;
+            10:  nominal_ratio = 0.865387;     11:  nominal_ratio = 0.886476;
+            12:  nominal_ratio = 0.908110;     13:  nominal_ratio = 0.930243;
+            14:  nominal_ratio = 0.952920;     15:  nominal_ratio = 0.976188;
+            16:  nominal_ratio = 1.000000;     17:  nominal_ratio = 1.020000;
+            18:  nominal_ratio = 1.040000;     19:  nominal_ratio = 1.060000;
+            20:  nominal_ratio = 1.080000;     21:  nominal_ratio = 1.100000;
+            22:  nominal_ratio = 1.120000;     23:  nominal_ratio = 1.140000;
+            24:  nominal_ratio = 1.160000;     25:  nominal_ratio = 1.180000;
+            26:  nominal_ratio = 1.200000;     27:  nominal_ratio = 1.220000;
+            28:  nominal_ratio = 1.240000;     29:  nominal_ratio = 1.260000;
+            30:  nominal_ratio = 1.280000;     31:  nominal_ratio = 1.300000;
+        endcase
+    endfunction
+
     initial begin
         for (int code = 0; code < 32; code++)
-            trim_ratio[code] = (34.0 + code) / 50.0;
+            trim_ratio[code] = nominal_ratio(code);
         for (int index = 1; index <= 6; index++)
             threshold_offset[index] = 0.0;
     end

@@ -24,14 +24,42 @@ module hebline_digital #(
     // c1 = 3.882 and c3 = -11.13 V^-2 (model bench fit at tt). Its series
     // inverse to third order is v = r/c1 - (c3/c1^4) r^3, so w1 = 1/c1 and
     // w3 = -c3/c1^4. Reset scales them to the power-on code by the nominal
-    // gain ratio (34 + TRIM_RESET)/50, w1 by its inverse and w3 by its
-    // inverse cube.
-    localparam longint W1_MID      = 1106323037;   // 0.257586, LSB 2^-32
-    localparam longint W3_MID      = 210504047;    // 0.049012, LSB 2^-32
-    localparam longint RESET_UNITS = 34 + longint'(TRIM_RESET);
+    // target ratio of that code against code 16, w1 by its inverse and w3
+    // by its inverse cube.
+    localparam longint W1_MID = 1106323037;   // 0.257586, LSB 2^-32
+    localparam longint W3_MID = 210504047;    // 0.049012, LSB 2^-32
 
-    localparam logic signed [33:0] W1_RESET  = 34'(W1_MID * 50 / RESET_UNITS);
-    localparam logic signed [30:0] W3_RESET  = 31'(W3_MID * 125000 / (RESET_UNITS * RESET_UNITS * RESET_UNITS));
+    // Nominal replica target of each code against code 16, LSB 2^-16.
+    // rtl/trim_tables.py computes it, and the step tables of the trim
+    // sequence, from the divider drawn in cells/ladder.sp, each segment
+    // counted as its length plus 1.207 um for its head: geometric, 2.44 %
+    // a code, from 0 to 16, and one unit of 50 a code above.
+    function automatic longint target_ratio(input logic [4:0] code);
+        case (code)
+            5'd0:    target_ratio = 44564;     5'd1:    target_ratio = 45652;
+            5'd2:    target_ratio = 46767;     5'd3:    target_ratio = 47908;
+            5'd4:    target_ratio = 49076;     5'd5:    target_ratio = 50273;
+            5'd6:    target_ratio = 51501;     5'd7:    target_ratio = 52758;
+            5'd8:    target_ratio = 54045;     5'd9:    target_ratio = 55365;
+            5'd10:   target_ratio = 56714;     5'd11:   target_ratio = 58096;
+            5'd12:   target_ratio = 59514;     5'd13:   target_ratio = 60964;
+            5'd14:   target_ratio = 62451;     5'd15:   target_ratio = 63975;
+            5'd16:   target_ratio = 65536;     5'd17:   target_ratio = 66847;
+            5'd18:   target_ratio = 68157;     5'd19:   target_ratio = 69468;
+            5'd20:   target_ratio = 70779;     5'd21:   target_ratio = 72090;
+            5'd22:   target_ratio = 73400;     5'd23:   target_ratio = 74711;
+            5'd24:   target_ratio = 76022;     5'd25:   target_ratio = 77332;
+            5'd26:   target_ratio = 78643;     5'd27:   target_ratio = 79954;
+            5'd28:   target_ratio = 81265;     5'd29:   target_ratio = 82575;
+            5'd30:   target_ratio = 83886;     5'd31:   target_ratio = 85197;
+        endcase
+    endfunction
+
+    localparam longint RESET_RATIO = target_ratio(TRIM_RESET);
+
+    localparam logic signed [33:0] W1_RESET  = 34'(W1_MID * 65536 / RESET_RATIO);
+    localparam logic signed [30:0] W3_RESET  = 31'(W3_MID * 65536 / RESET_RATIO * 65536 / RESET_RATIO
+                                                   * 65536 / RESET_RATIO);
     localparam logic signed [29:0] M_RESET   = 30'sd22369621;     // 1.302e-3 V^2, LSB 2^-34
     localparam logic        [30:0] LFSR_SEED = 31'h2A5F_C3E1;
 
@@ -353,13 +381,15 @@ module hebline_digital #(
     // ------------------------------------------------------------------
     // A step holds the loops, forms w1 q and w3 q3 bit-serially over 13
     // conversions, steps TRIM by one code, and scales w1 by the nominal
-    // step ratio (34 + K_old)/(34 + K_new) = 1 -/+ q and w3 by its cube two
-    // conversions later, when the first code at the new gain reaches the
-    // datapath. A move is a walk of such steps in one direction, 17
-    // conversions a code. It starts when the block mean of w1 lies outside
-    // the window, and the next step follows at once while the scaled w1
-    // still lies short of the walk's band: 3.9 -1 % to +1 % from the seventh
-    // gear, which picks the code nearest 3.9, and 3.9 -3 % to -1 % before.
+    // step ratio T_old/T_new = 1 -/+ q of the replica targets and w3 by its
+    // cube two conversions later, when the first code at the new gain
+    // reaches the datapath. A move is a walk of such steps in one direction,
+    // 17 conversions a code. It starts when the block mean of w1 lies
+    // outside the window, and the next step follows at once while the
+    // scaled w1 still lies short of the walk's band: 3.9 -1 % to +1 % from
+    // the seventh gear, which picks the code nearest 3.9, and 3.9 -3 % to
+    // -1 % before, where the 2.44 % steps below code 16 may stop the early
+    // walk as high as -0.6 %.
     logic        trim_up, trim_down, trim_start, trim_count, block_end;
     logic        trim_early, trim_late, walk_check, walk_on;
     logic [4:0]  trim_next;
@@ -403,38 +433,55 @@ module hebline_digital #(
     assign walk_on       = move_down ? w1 < (trim_late ? W1_WALK_HIGH : W1_WALK_LOW) && TRIM != 5'd0
                                      : w1 > (trim_late ? W1_WALK_LOW : W1_START_LOW) && TRIM != 5'd31;
 
-    // q = 1/(34 + K_new) at LSB 2^-16
-    always_comb
-        case (trim_next)
-            5'd0:    step_q1 = 16'd1928;       5'd1:    step_q1 = 16'd1872;
-            5'd2:    step_q1 = 16'd1820;       5'd3:    step_q1 = 16'd1771;
-            5'd4:    step_q1 = 16'd1725;       5'd5:    step_q1 = 16'd1680;
-            5'd6:    step_q1 = 16'd1638;       5'd7:    step_q1 = 16'd1598;
-            5'd8:    step_q1 = 16'd1560;       5'd9:    step_q1 = 16'd1524;
-            5'd10:   step_q1 = 16'd1489;       5'd11:   step_q1 = 16'd1456;
-            5'd12:   step_q1 = 16'd1425;       5'd13:   step_q1 = 16'd1394;
-            5'd14:   step_q1 = 16'd1365;       5'd15:   step_q1 = 16'd1337;
-            5'd16:   step_q1 = 16'd1311;       5'd17:   step_q1 = 16'd1285;
-            5'd18:   step_q1 = 16'd1260;       5'd19:   step_q1 = 16'd1237;
-            5'd20:   step_q1 = 16'd1214;       5'd21:   step_q1 = 16'd1192;
-            5'd22:   step_q1 = 16'd1170;       5'd23:   step_q1 = 16'd1150;
-            5'd24:   step_q1 = 16'd1130;       5'd25:   step_q1 = 16'd1111;
-            5'd26:   step_q1 = 16'd1092;       5'd27:   step_q1 = 16'd1074;
-            5'd28:   step_q1 = 16'd1057;       5'd29:   step_q1 = 16'd1040;
-            5'd30:   step_q1 = 16'd1024;       default: step_q1 = 16'd1008;
-        endcase
-
-    // q3 = |(1 -/+ q)^3 - 1| at LSB 2^-16
+    // q = |T_old/T_new - 1| at LSB 2^-16. Below code 16 the geometric taps
+    // give a step up a smaller q than the step down to the same code.
     always_comb
         case ({move_down, trim_next})
-            6'h01:   step_q3 = 16'd5458;       6'h02:   step_q3 = 16'd5311;
-            6'h03:   step_q3 = 16'd5171;       6'h04:   step_q3 = 16'd5039;
-            6'h05:   step_q3 = 16'd4913;       6'h06:   step_q3 = 16'd4793;
-            6'h07:   step_q3 = 16'd4679;       6'h08:   step_q3 = 16'd4571;
-            6'h09:   step_q3 = 16'd4467;       6'h0A:   step_q3 = 16'd4368;
-            6'h0B:   step_q3 = 16'd4273;       6'h0C:   step_q3 = 16'd4182;
-            6'h0D:   step_q3 = 16'd4095;       6'h0E:   step_q3 = 16'd4011;
-            6'h0F:   step_q3 = 16'd3931;       6'h10:   step_q3 = 16'd3854;
+            6'h01:   step_q1 = 16'd1561;       6'h02:   step_q1 = 16'd1562;
+            6'h03:   step_q1 = 16'd1561;       6'h04:   step_q1 = 16'd1560;
+            6'h05:   step_q1 = 16'd1561;       6'h06:   step_q1 = 16'd1562;
+            6'h07:   step_q1 = 16'd1562;       6'h08:   step_q1 = 16'd1561;
+            6'h09:   step_q1 = 16'd1562;       6'h0A:   step_q1 = 16'd1559;
+            6'h0B:   step_q1 = 16'd1559;       6'h0C:   step_q1 = 16'd1561;
+            6'h0D:   step_q1 = 16'd1559;       6'h0E:   step_q1 = 16'd1560;
+            6'h0F:   step_q1 = 16'd1562;       6'h10:   step_q1 = 16'd1561;
+            6'h11:   step_q1 = 16'd1285;       6'h12:   step_q1 = 16'd1260;
+            6'h13:   step_q1 = 16'd1237;       6'h14:   step_q1 = 16'd1214;
+            6'h15:   step_q1 = 16'd1192;       6'h16:   step_q1 = 16'd1170;
+            6'h17:   step_q1 = 16'd1150;       6'h18:   step_q1 = 16'd1130;
+            6'h19:   step_q1 = 16'd1111;       6'h1A:   step_q1 = 16'd1092;
+            6'h1B:   step_q1 = 16'd1074;       6'h1C:   step_q1 = 16'd1057;
+            6'h1D:   step_q1 = 16'd1040;       6'h1E:   step_q1 = 16'd1024;
+            6'h1F:   step_q1 = 16'd1008;       6'h20:   step_q1 = 16'd1599;
+            6'h21:   step_q1 = 16'd1600;       6'h22:   step_q1 = 16'd1599;
+            6'h23:   step_q1 = 16'd1598;       6'h24:   step_q1 = 16'd1599;
+            6'h25:   step_q1 = 16'd1600;       6'h26:   step_q1 = 16'd1600;
+            6'h27:   step_q1 = 16'd1599;       6'h28:   step_q1 = 16'd1600;
+            6'h29:   step_q1 = 16'd1597;       6'h2A:   step_q1 = 16'd1597;
+            6'h2B:   step_q1 = 16'd1599;       6'h2C:   step_q1 = 16'd1597;
+            6'h2D:   step_q1 = 16'd1598;       6'h2E:   step_q1 = 16'd1600;
+            6'h2F:   step_q1 = 16'd1599;       6'h30:   step_q1 = 16'd1311;
+            6'h31:   step_q1 = 16'd1285;       6'h32:   step_q1 = 16'd1260;
+            6'h33:   step_q1 = 16'd1237;       6'h34:   step_q1 = 16'd1214;
+            6'h35:   step_q1 = 16'd1192;       6'h36:   step_q1 = 16'd1170;
+            6'h37:   step_q1 = 16'd1150;       6'h38:   step_q1 = 16'd1130;
+            6'h39:   step_q1 = 16'd1111;       6'h3A:   step_q1 = 16'd1092;
+            6'h3B:   step_q1 = 16'd1074;       6'h3C:   step_q1 = 16'd1057;
+            6'h3D:   step_q1 = 16'd1040;       6'h3E:   step_q1 = 16'd1024;
+            default: step_q1 = 16'd0;
+        endcase
+
+    // q3 = |(T_old/T_new)^3 - 1| at LSB 2^-16
+    always_comb
+        case ({move_down, trim_next})
+            6'h01:   step_q3 = 16'd4573;       6'h02:   step_q3 = 16'd4574;
+            6'h03:   step_q3 = 16'd4573;       6'h04:   step_q3 = 16'd4569;
+            6'h05:   step_q3 = 16'd4573;       6'h06:   step_q3 = 16'd4575;
+            6'h07:   step_q3 = 16'd4574;       6'h08:   step_q3 = 16'd4571;
+            6'h09:   step_q3 = 16'd4575;       6'h0A:   step_q3 = 16'd4567;
+            6'h0B:   step_q3 = 16'd4567;       6'h0C:   step_q3 = 16'd4573;
+            6'h0D:   step_q3 = 16'd4567;       6'h0E:   step_q3 = 16'd4568;
+            6'h0F:   step_q3 = 16'd4575;       6'h10:   step_q3 = 16'd4571;
             6'h11:   step_q3 = 16'd3780;       6'h12:   step_q3 = 16'd3709;
             6'h13:   step_q3 = 16'd3640;       6'h14:   step_q3 = 16'd3574;
             6'h15:   step_q3 = 16'd3510;       6'h16:   step_q3 = 16'd3449;
@@ -442,15 +489,15 @@ module hebline_digital #(
             6'h19:   step_q3 = 16'd3276;       6'h1A:   step_q3 = 16'd3222;
             6'h1B:   step_q3 = 16'd3171;       6'h1C:   step_q3 = 16'd3120;
             6'h1D:   step_q3 = 16'd3071;       6'h1E:   step_q3 = 16'd3024;
-            6'h1F:   step_q3 = 16'd2978;       6'h20:   step_q3 = 16'd5954;
-            6'h21:   step_q3 = 16'd5779;       6'h22:   step_q3 = 16'd5614;
-            6'h23:   step_q3 = 16'd5459;       6'h24:   step_q3 = 16'd5311;
-            6'h25:   step_q3 = 16'd5172;       6'h26:   step_q3 = 16'd5039;
-            6'h27:   step_q3 = 16'd4913;       6'h28:   step_q3 = 16'd4793;
-            6'h29:   step_q3 = 16'd4679;       6'h2A:   step_q3 = 16'd4571;
-            6'h2B:   step_q3 = 16'd4467;       6'h2C:   step_q3 = 16'd4368;
-            6'h2D:   step_q3 = 16'd4273;       6'h2E:   step_q3 = 16'd4182;
-            6'h2F:   step_q3 = 16'd4095;       6'h30:   step_q3 = 16'd4011;
+            6'h1F:   step_q3 = 16'd2978;       6'h20:   step_q3 = 16'd4917;
+            6'h21:   step_q3 = 16'd4918;       6'h22:   step_q3 = 16'd4916;
+            6'h23:   step_q3 = 16'd4911;       6'h24:   step_q3 = 16'd4916;
+            6'h25:   step_q3 = 16'd4918;       6'h26:   step_q3 = 16'd4917;
+            6'h27:   step_q3 = 16'd4914;       6'h28:   step_q3 = 16'd4919;
+            6'h29:   step_q3 = 16'd4910;       6'h2A:   step_q3 = 16'd4909;
+            6'h2B:   step_q3 = 16'd4916;       6'h2C:   step_q3 = 16'd4910;
+            6'h2D:   step_q3 = 16'd4911;       6'h2E:   step_q3 = 16'd4919;
+            6'h2F:   step_q3 = 16'd4914;       6'h30:   step_q3 = 16'd4011;
             6'h31:   step_q3 = 16'd3931;       6'h32:   step_q3 = 16'd3854;
             6'h33:   step_q3 = 16'd3780;       6'h34:   step_q3 = 16'd3709;
             6'h35:   step_q3 = 16'd3640;       6'h36:   step_q3 = 16'd3574;

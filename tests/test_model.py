@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure import probe
+from measure import divider, probe
 from measure.model import (CHECK_POINTS, FIT_POINTS, GAIN_CODES, PAIR, array_units, code_ratios,
                            dither_sigma_pct, fit_transfer, model_parameters, pair_gain, read_columns,
                            residue_error_pct, simulate, sndr_db, tracking_coefficients, trim_history,
@@ -127,19 +127,19 @@ def test_gain_codes_are_the_ends_the_power_on_code_and_the_middle():
     assert GAIN_CODES == sorted({0, probe.RESET_CODE, probe.MID_CODE, 31})
 
 
-def linear_targets():
-    return 0.2275 * (34 + np.arange(32)) / 50
+def divider_targets():
+    return 0.2275 * divider.ratios()
 
 
 def test_code_ratios_keep_the_measured_gains():
     gains = {0: 2.60, probe.RESET_CODE: 3.20, 16: 3.90, 31: 5.00}
-    ratios = code_ratios(gains, linear_targets())
+    ratios = code_ratios(gains, divider_targets())
     for code, gain in gains.items():
         assert ratios[code] == pytest.approx(gain / 3.90, rel=1e-12)
 
 
 def test_code_ratios_run_linearly_in_the_target_between_measured_codes():
-    targets = linear_targets()
+    targets = divider_targets()
     targets[20:] *= 1.01
     gains = {0: 2.60, 7: 3.20, 16: 3.90, 31: 5.00}
     ratios = code_ratios(gains, targets)
@@ -150,7 +150,7 @@ def test_code_ratios_run_linearly_in_the_target_between_measured_codes():
 
 
 def test_code_ratios_follow_a_divider_stage_exactly():
-    targets = linear_targets()
+    targets = divider_targets()
     gains = {code: 3.9 * targets[code] / targets[16] for code in (0, 7, 16, 31)}
     assert code_ratios(gains, targets) == pytest.approx(targets / targets[16], rel=1e-12)
 
@@ -160,20 +160,20 @@ def test_code_ratios_need_the_ends_and_the_middle(missing):
     gains = {0: 2.6, 7: 3.2, 16: 3.9, 31: 5.0}
     del gains[missing]
     with pytest.raises(MeasureError):
-        code_ratios(gains, linear_targets())
+        code_ratios(gains, divider_targets())
 
 
 def test_code_ratios_reject_a_garbled_target_table():
     gains = {0: 2.6, 7: 3.2, 16: 3.9, 31: 5.0}
     with pytest.raises(MeasureError):
-        code_ratios(gains, linear_targets()[:-1])
+        code_ratios(gains, divider_targets()[:-1])
     with pytest.raises(MeasureError):
-        code_ratios(gains, linear_targets()[::-1])
+        code_ratios(gains, divider_targets()[::-1])
 
 
 def test_code_ratios_reject_a_bad_gain():
     with pytest.raises(MeasureError):
-        code_ratios({0: 2.6, 7: -3.2, 16: 3.9, 31: 5.0}, linear_targets())
+        code_ratios({0: 2.6, 7: -3.2, 16: 3.9, 31: 5.0}, divider_targets())
 
 
 # ----------------------------------------------------------------------

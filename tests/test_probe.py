@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import nyquist, overrange, probe, trim
+from measure import divider, nyquist, overrange, probe, trim
 from measure.transfer import amplifier_input
 from measure.waves import MeasureError
 
@@ -96,10 +96,10 @@ def test_a_missing_residue_fails():
 
 
 def test_predicted_gains_scale_with_the_target():
-    targets = np.linspace(0.34, 0.65, 32)
+    targets = 0.2275 * divider.ratios()
     gains = probe.predicted(3.9, targets)
     assert gains[probe.MID_CODE] == pytest.approx(3.9)
-    assert gains[0] == pytest.approx(3.9 * 0.34 / targets[16])
+    assert gains[0] == pytest.approx(3.9 * 0.68, rel=1e-4)
     with pytest.raises(MeasureError):
         probe.predicted(3.9, -targets)
     with pytest.raises(MeasureError):
@@ -120,7 +120,7 @@ def test_pick_finds_the_nearest_code_in_either_order():
 
 def law(gain_mid, bias=0.0):
     """A stage whose gain follows its target, with a gain error that the prediction misses."""
-    targets = 0.2275 * (34 + np.arange(32)) / 50
+    targets = 0.2275 * divider.ratios()
 
     def measure(code):
         measure.calls.append(code)
@@ -140,7 +140,7 @@ def test_search_moves_up_from_the_reset_code():
     measure = law(3.887)
     visited, _ = trim.search(measure)
     assert visited[0][0] == probe.RESET_CODE
-    assert visited[0][1] == pytest.approx(3.887 * (34 + probe.RESET_CODE) / 50)
+    assert visited[0][1] == pytest.approx(3.887 * divider.ratios()[probe.RESET_CODE])
     assert visited[-1][0] == 16
     assert trim.inside(visited[-1][1])
 
@@ -153,8 +153,8 @@ def test_search_moves_into_the_window_from_either_side(gain_mid):
 
 
 def test_search_corrects_a_missed_prediction():
-    # the gain moves 0.5% more than the target each code, so one move falls short
-    visited, _ = trim.search(law(4.35, bias=-0.005), start=16)
+    # the gain moves 0.5% a code less than the target, so the move to code 11 falls 2.5% short
+    visited, _ = trim.search(law(4.40, bias=-0.005), start=16)
     assert len(visited) >= 3
     assert trim.inside(visited[-1][1])
 

@@ -36,7 +36,7 @@ Each view of the stage is held in the files below.
 | Benches | `benches/*.sp`, seeded stimulus from `benches/stimulus.py` |
 | Measurements and their tests | `measure/`, `tests/` |
 | Sign-off configurations | `signoff/hebline.toml` (stage, kind models), `signoff/amp_core.toml` (drawn core, kind analog) |
-| Sweeps outside CI | `sweeps/hebline_sweeps.toml` (crossing corners, trim search) |
+| Sweeps outside CI | `sweeps/hebline_sweeps.toml` (crossing corners, trim search, trim taps) |
 | Design records | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` |
 | Estimator RTL | `rtl/hebline_digital.sv` (synthesisable SystemVerilog) |
 | Logic benches | `benches/estimator_tb.sv` (self-checking, around the model), `benches/reset_tb.sv` (Icarus reset test) |
@@ -153,6 +153,7 @@ Each command below installs the Python packages it uses into `build/venv` first.
 | `make test` | unit tests of `measure/`, the layout and the logic for d_cosim, then `signoff run` on each configuration in `signoff/` side by side, then prints `signoff/pending` |
 | `make crossings` | each block's shortest bench at the crossing corners, and `doc/crossings.rst` from its figures |
 | `make trim` | the trim search over 50 mismatch samples at tt |
+| `make taps` | the replica target ratio and step at every TRIM code, nominal and over 50 mismatch samples at tt |
 | `make stimulus` | regenerates the seeded bench stimulus files `benches/*_stimulus.inc` |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the records of the last `make test` |
 | `make docs` | writes the results tables of this README and the datasheet from the values of the last `make test` |
@@ -219,6 +220,10 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
   from the last measured gain. It prints the measured gain at mid code, at the power-on code and
   at the code that it picks, and runs with a relative tolerance of 1e-3, which moved a sample's
   gain by 0.04%.
+- The taps bench reads the replica target through the trim mux at every TRIM code against the
+  replica input step, with the ladder alone, and prints each code's ratio and the largest and
+  smallest step between adjacent codes. The trim_step row holds the largest step at or below 3%
+  on every mismatch sample, which the window of 3.9 +/- 1.5% needs.
 - Ideal elements appear only in benches, as instruments: 0 V series sources that open the loops
   for their loop gain, a noiseless probe across the sampling capacitors, the switches that force
   loop nodes in the startup bench, the static phase levels of the noise bench, the bench-set
@@ -236,8 +241,8 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 
 - The logic bench runs both Icarus benches. The estimator bench drives the real-number model, whose
   gain follows the five-bit TRIM, with paired inner-code inputs (one with each dither sign) in four
-  known-answer cases, an ideal stage, a known gain and cubic, and mid-code gains 3% too high and too
-  low. Every case starts at the power-on code 7 and must move up into the window and hold there.
+  known-answer cases, an ideal stage, a known gain and cubic, and mid-code gains that put 3.9 at
+  codes 13 and 19. Every case starts at the power-on code 7 and must move up into the window and hold there.
   A stopped-clock power-down and a sleep with the clock running follow. It prints the number of
   failed checks. The reset bench counts X or Z on every output bit after reset and after an EN
   toggle.
