@@ -242,8 +242,8 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 - The logic bench runs both Icarus benches. The estimator bench drives the real-number model, whose
   gain follows the five-bit TRIM, with paired inner-code inputs (one with each dither sign) in four
   known-answer cases, an ideal stage, a known gain and cubic, and mid-code gains that put 3.9 at
-  codes 13 and 19. Every case starts at the power-on code 7 and must move up into the window and hold there.
-  A stopped-clock power-down and a sleep with the clock running follow. It prints the number of
+  codes 13 and 19. Every case starts at the power-on code 7 and must move up into the window and
+  hold there. A stopped-clock power-down and a sleep with the clock running follow. It prints the number of
   failed checks. The reset bench counts X or Z on every output bit after reset and after an EN
   toggle.
 - The model bench runs at each corner. It fits offset, gain and cubic to four conversions of the
