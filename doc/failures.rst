@@ -624,3 +624,24 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - The clock generator and the array stand before the amplifier as in the trim search's
        deck. The same-die check against the stage bench uses a deck whose devices come in
        the stage bench's order (tail lines of the three dies within 0.13 mV).
+   * - ladder (taps bench)
+     - The relative step between the two lowest TRIM codes was 2.94% nominal and up to
+       3.05% over 50 mismatch samples (3 samples over 3%), so the search could not be sure
+       of landing a die in 3.9 +/- 1.5% there.
+     - With equal units the step is 1/(34 + K) of the target, largest at code 0.
+     - The taps from code 0 to code 16 are geometric, 2.44% apart, on unequal segments
+       that still add up to 16 units, so codes 0, 16 and 31 stay where they were. The
+       largest step over the same 50 samples is 2.54%.
+   * - ladder (taps bench)
+     - The divider's comment gave 997 ohm a unit and 1.12 um of end resistance, where the
+       kit's tt model gives 1015 ohm and 1.207 um at w = 1.41 um.
+     - The figures came from an earlier reading of another width.
+     - The segment lengths are worked out from the simulated head. Every segment has one
+       head, so code 16 does not move with it.
+   * - measure.trim (unit test)
+     - The test of a search that corrects a missed prediction found no correction move
+       under the geometric taps.
+     - At a gain of 4.35 the first pick, code 11, already lands inside the window with
+       2.44% steps, so the case no longer needs a second move.
+     - The case starts at a gain of 4.40, whose first move lands 2.5% high, and its
+       assertion is unchanged.
