@@ -8,7 +8,7 @@ Hebline 2.5-bit Pipeline Front-End Stage, SKY130, 1.8 V
 Hebline is the first stage of a 10-bit, 10 MS/s pipeline ADC. It resolves 2.5 bits with six
 comparators and passes an amplified residue with a nominal gain of 3.9 to an 8-bit backend. The
 sampled charge stays on a bottom-plate MIM array, and an open-loop cascoded NMOS pair with a
-res_high_po pi-load amplifies the top-plate voltage. A half-scale replica of the amplifier, held by a
+res_high_po pi-load amplifies the top-plate voltage. A replica of the amplifier, held by a
 Miller two-stage OTA, sets the gain, and a second replica loop sets the output common mode. The
 gain error and the cubic compression that remain are removed in the digital domain by a background
 estimator, which correlates a pseudo-random dither bit with the backend output and also trims the
@@ -24,7 +24,7 @@ of enable.
                      ^ DAC and dither switches                          ^ held tail, cascode, CM lines
    VREFP/VREFN -> ladder --> comparator x6 --> THERM[6:1]     gain_ota <-- amp_core (replica) --> cm_amp
    CLK, EN -----> clockgen (phases, strobe, switch drivers)    bias --> gain_ota, cm_amp
-   DITHER, TRIM[3:0] <-- hebline_digital (LFSR, correction, estimator, trim) <-- THERM, backend code
+   DITHER, TRIM[4:0] <-- hebline_digital (LFSR, correction, estimator, trim) <-- THERM, backend code
 
 The figures of this datasheet come from three kinds of view, named in each table: the model
 (real-number SystemVerilog with the estimator RTL), the schematic, and the extracted core (the
@@ -44,7 +44,7 @@ VREFP/N     input      reference, Vr = VREFP - VREFN = 0.5 V centred on vcm = 0.
 CLK         input      10 MHz, high tracks, the falling edge samples
 EN          input      high operates, low powers the stage down
 DITHER      input      dither sign for the next conversion, from hebline_digital
-TRIM[3:0]   input      replica gain target, 2% a step, from hebline_digital
+TRIM[4:0]   input      replica gain target, 1.6 to 2.4% a step, from hebline_digital
 THERM[6:1]  output     comparator decisions, valid from 5 ns after a falling CLK edge to the next
 VRESP/N     output     residue, +/-0.5 V differential, common mode about VDD - 0.45 V
 ==========  =========  =====================================================================
@@ -60,7 +60,7 @@ EN             input      low restarts the 32-conversion hold-off, registers are
 THERM[6:1]     input      captured at the rising CLK edge, inside their valid window
 BACKEND[7:0]   input      backend code of the previous conversion, offset binary
 DITHER         output     pseudo-random dither bit, changes at the rising CLK edge
-TRIM[3:0]      output     replica target code, reset value 8
+TRIM[4:0]      output     replica target code, reset value 7
 DOUT[11:0]     output     corrected output, two's complement, 1 LSB = 1 V / 4096
 =============  =========  =================================================================
 
@@ -235,7 +235,7 @@ m_acc           30      2^-34 V^2   running mean of x^2 over about 1024 conversi
 gear_count      20      conversion  gear counter, saturates at 524,288
 hold_count      6       conversion  hold-off after reset or EN low, 32 conversions
 lfsr            31                  dither LFSR, seed 0x2A5FC3E1
-TRIM            4                   replica target code, reset 8
+TRIM            5                   replica target code, reset 7
 ==============  ======  ==========  =========================================================
 
 The model bench of the same ``make test`` run (commit 5f9fff9) runs the estimator RTL with the
@@ -259,11 +259,11 @@ three-sigma mismatch of its unit (0.19%) in every run.
 =========
 
 The amplifier core ``amp_core`` is drawn by the Magic script ``layout/amp_core.tcl`` in the
-kit's devices (area 26,069 um2). The main pair and the replica pair share one row in a
-common-centroid interleave of unit fingers with a dummy at each end. The load resistors of the main
-amplifier and the replica are interleaved units of one res_high_po array with dummies, a replica leg
-being two main units in series. The cascodes and the tail devices (diode, main and replica in
-1 : 16 : 8) form matched rows, and the held-line capacitors sit at the top. Every port is labelled on
+kit's devices (area 30,831 um2). The replica is a full copy of the main amplifier. The main pair
+and the replica pair share one row in a common-centroid interleave of unit fingers, four a side
+each, with a dummy at each end. The load resistors of the main amplifier and the replica are
+interleaved units of one res_high_po array with dummies. The cascodes and the tail devices (diode,
+main and replica in 1 : 16 : 16) form matched rows, and the held-line capacitors sit at the top. Every port is labelled on
 metal in the top cell. Magic extracts capacitance only, and netgen compares the extraction with the
 schematic. The other blocks of the stage are not drawn, and their benches use estimated wire loads.
 

@@ -2,7 +2,7 @@
 
 Hebline is the 2.5-bit front-end stage of a 10-bit, 10 MS/s pipeline ADC on SKY130 at 1.8 V.
 The sampled charge stays on a bottom-plate MIM array, and an open-loop cascoded NMOS pair with a
-res_high_po pi-load amplifies the residue by a nominal 3.9. A half-scale replica of the amplifier,
+res_high_po pi-load amplifies the residue by a nominal 3.9. A replica of the amplifier,
 held by a Miller two-stage OTA, sets the gain, and a second replica loop sets the output common mode.
 The amplifier's tail, cascode and common-mode source gates are sampled while the array tracks and
 held while it amplifies, so the top-plate step at the start of amplification cannot reach the
@@ -127,7 +127,7 @@ The following figures and budgets are not rows, or come from runs outside CI.
 
 Figure 1 shows the residue of the 10 fitted staircase conversions and the error of the reconstructed
 input at tt, drawn by `doc/plots.py` from the stage bench record at tt of the same `.ci/run`.
-Figure 2 is the drawn core, rendered by `layout/render.py` (area 26,069 um2), with the input pairs in
+Figure 2 is the drawn core, rendered by `layout/render.py` (area 30,831 um2), with the input pairs in
 one common-centroid row at the bottom, the tail and cascode rows above them, the two interleaved
 res_high_po arrays and the held-line capacitors at the top. The datasheet, `doc/datasheet.rst`,
 holds the settling, spectrum and convergence curves of the same run.
