@@ -311,9 +311,10 @@ the earlier findings and the nine cell files, against the records of commit 7f52
      - Separate budgets at one sigma: replica pair at most 8% (at most twice its area),
        gain OTA at most 1.5%, load and target-divider resistors at most 1%. TRIM widened
        to five bits, 2% a step, about -32% to +30%.
-     - ``midtrim`` bench over 50 samples at tt (row ``gain_mid_trim``, the mid-trim gain
-       within -30% to +28% of 3.9 at three sigma), its term figures in the gain mismatch
-       note, and ``make trim`` over the same samples.
+     - ``midtrim`` bench over 50 samples at tt (row ``midtrim_gain``, the mid-trim gain
+       within -30% to +28% of 3.9 at three sigma), its term figures in the note on gain
+       over mismatch, and ``make trim`` over the same dies. The ``taps`` bench (row
+       ``trim_step``, outside CI) holds every step of the trim at or below 3%.
    * - R29
      - A die at +3 sigma starts far above 3.98 at the fast corner and overranges the
        backend at every power-up until the trim has moved.

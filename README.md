@@ -37,7 +37,7 @@ Each view of the stage is held in the files below.
 | Measurements and their tests | `measure/`, `tests/` |
 | Sign-off configurations | `signoff/hebline.toml` (stage, kind models), `signoff/amp_core.toml` (drawn core, kind analog) |
 | Sweeps outside CI | `sweeps/hebline_sweeps.toml` (crossing corners, trim search, trim taps) |
-| Design records | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` |
+| Design records | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst`, `doc/gain_mismatch.rst` |
 | Estimator RTL | `rtl/hebline_digital.sv` (synthesisable SystemVerilog) |
 | Logic benches | `benches/estimator_tb.sv` (self-checking, around the model), `benches/reset_tb.sv` (Icarus reset test) |
 | Real-number model | `model/hebline_stage.sv` (stage), `model/backend.sv` (ideal 8-bit backend), `benches/model_tb.sv`, `measure/model.py` (parameters from this corner's transistor runs) |
@@ -220,6 +220,16 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
   from the last measured gain. It prints the measured gain at mid code, at the power-on code and
   at the code that it picks, and runs with a relative tolerance of 1e-3, which moved a sample's
   gain by 0.04%.
+- The midtrim bench holds the replica loop at its operating point with TRIM at mid code 16 and
+  the top switch closed, as while the array tracks. It then holds the tail line there and runs two
+  slow ramps in one transient: one across the main pair's inputs, whose slope at zero is the
+  pair's small-signal gain, and one in series with the replica's inputs, whose zero crossing is
+  the replica's offset. The stage gain is 0.85895 times the pair's gain, the ratio of the stage
+  bench's fitted gain to it on the nominal die (gain_terms bench at tt), and error_pct is its
+  distance from 3.9. The OTA's offset is the replica output less the target, and the divider and
+  main-to-replica match terms follow from the same run. The clock generator and the array stand
+  idle before the amplifier, as in the trim search's deck, so that a seed draws the same die in
+  both. `doc/gain_mismatch.rst` gives the terms and the bench's check against the stage bench.
 - The taps bench reads the replica target through the trim mux at every TRIM code against the
   replica input step, with the ladder alone, and prints each code's ratio and the largest and
   smallest step between adjacent codes. The trim_step row holds the largest step at or below 3%
