@@ -645,3 +645,44 @@ schematic. Each entry gives what was seen, the cause and the fix.
        2.44% steps, so the case no longer needs a second move.
      - The case starts at a gain of 4.40, whose first move lands 2.5% high, and its
        assertion is unchanged.
+   * - gain_ota (mid-trim bench)
+     - The OTA's offset against its 227 mV target was 20.9 to 23.6 mV at one sigma over 50
+       samples at tt, 9 to 10% of gain against the 1.5% budget.
+     - The degenerated pairs give a transconductance of only about five times a side
+       current, and the 3/1 folding sources on pb alone put 22.8 mV at the input.
+     - One tail a pair at the midpoint of its split degeneration, folding sources and
+       mirror held by source resistors (the mirror's bypassed by MIM above 2 MHz), larger
+       input devices. 2.23 mV at one sigma (0.98%), 1.95 mV predicted term by term.
+   * - gain_ota (loops bench)
+     - With one tail a pair and the replica dark, both folding nodes sat near 0.3 V and the
+       output at VDD, and at slow the loop did not regulate.
+     - The replica pair in triode ties both folding nodes to its tail, and tails on nb drew
+       as much as the folding sources, with some 0.2 uA of margin at slow.
+     - The tails are set from a 0.4-size copy of a folding source, so they take 0.8 of a
+       folding current at every corner.
+   * - gain_ota (loops bench)
+     - Gain loop phase margin of -44 degrees at tt, then 18 degrees at slow with the CM loop
+       at 26 degrees and a resonance near 7 MHz.
+     - The first stage's transconductance doubled under the 72 fF Miller capacitor, the
+       2 um split resistors' capacitance lifted it further at high frequency, and a 1/4
+       mirror at 0.5 uA put a pole near 10 MHz.
+     - Miller capacitor 144 fF, 1 um resistors, a faster mirror and more cascode current:
+       59.1 degrees at slow.
+   * - gain_ota (mid-trim bench)
+     - The mirror was the largest offset term (3.6 mV a device as a fast 1/2 pair), while a
+       slow 0.5/4 mirror cost 10 to 20 degrees of margin at slow. A first try with 0.39 V
+       on its source resistors put the cascodes in triode.
+     - The mirror sits in the signal path, so matching and speed pull against each other.
+     - 2/2 devices on 0.2 V source resistors bypassed by 0.5 pF of MIM.
+   * - gain_ota (wake bench)
+     - Wake of 1.09 / 1.09 / 1.29 us, the gain near 4.8 for 0.5 us, then 0.89 us at slow.
+     - 1.2 pF of tail gates charged from a 1.3 uA line while the folding current charged
+       the mirror's bypass capacitors and held x high through the clamp, and the folding
+       source gates put about 1 pF on pcas, which the bias block pulled down in 0.3 us.
+     - Tail line at 2.5 uA with smaller tails, diodes across the mirror's source resistors,
+       and a 0.39 pF MIM from enb to pcas: 0.694 / 0.694 / 0.794 us.
+   * - gain_ota (mid-trim bench)
+     - Measured offset 2.87 mV against 1.95 mV predicted.
+     - Tails written as m = 8 copies of a 2/4 unit share one mismatch draw at the unit's
+       sigma.
+     - Single 16/4 devices.
