@@ -60,3 +60,29 @@ nominal  0.67933          3.8771         3.8814       -0.11 %
 
 The tail line of each die agrees between the two decks within 0.13 mV, so the dies are the same,
 and the bench gives the stage bench's gain within 0.41% on them, against the 1.5% trim window.
+
+3. Terms
+========
+
+The table below gives each term at one sigma over the 50 samples of the ``midtrim_gain`` row at
+tt, from three runs of ``signoff sim signoff/hebline.toml midtrim --corner tt``. The first ran
+with the circuits of commit 7918271, the half-scale replica and the first gain OTA, on a deck
+without the clock generator and the array, so its dies differ from the others'. The second ran
+at commit 2065eb4 with the replica a full copy of the main amplifier, and the third at commit
+03431b1 with the low-offset gain OTA as well, both on the same dies as the trim search.
+
+==========================  ========  ==================  ==================  ==================
+Term (one sigma)            Budget    Half-scale replica  Full replica        Low-offset OTA
+==========================  ========  ==================  ==================  ==================
+Replica pair offset         8 %       4.63 mV, 9.10 %     3.65 mV, 7.44 %     3.62 mV, 7.41 %
+Gain OTA offset             1.5 %     20.9 mV, 9.22 %     22.6 mV, 9.95 %     2.23 mV, 0.98 %
+Target divider              1 %       0.40 %              0.40 %              0.40 %
+Main-to-replica match       1 %       0.83 %              0.82 %              0.86 %
+Gain error, mean            --        -3.0 %              +2.9 %              -0.3 %
+Gain error, one sigma       --        12.7 %              12.3 %              6.98 %
+Mean +/- three sigma        -30/+28   -41.1 / +35.1 %     -33.9 / +39.7 %     -21.3 / +20.6 %
+==========================  ========  ==================  ==================  ==================
+
+Every term meets its budget with the full replica and the low-offset OTA, and the row is met.
+The OTA keeps a systematic offset of -3.8 mV (-1.7% of gain) on the nominal die, on which the
+target divider was centred between the slow and fast corners, so its mean stays in the gain.
