@@ -50,7 +50,7 @@ lock:
 crossings: setup layout
 	@status=0; signoff sim sweeps/hebline_sweeps.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings || status=$$?; \
-	$(BIN)/python doc/crossings.py build/crossings > doc/crossings.rst && exit $$status
+	$(BIN)/python doc/crossings.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst && exit $$status
 
 # the trim search over 50 mismatch samples, outside CI
 trim: setup layout

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 """Writes the reStructuredText table of a `make crossings` run to standard output.
 
-usage: python doc/crossings.py RUN_FOLDER   (the --out folder of signoff sim)
+usage: python doc/crossings.py RUN_FOLDER BENCH...   (the --out folder of signoff sim, and its benches)
 """
 
 import csv
@@ -47,7 +47,17 @@ def limit(row):
     return " and ".join(parts)
 
 
-def table(folder):
+def worse(row, first, second):
+    """The value that lies further on the failing side of the row's limit."""
+    if "max" in row and "min" not in row:
+        return max(first, second)
+    if "min" in row and "max" not in row:
+        return min(first, second)
+    centre = (row["min"] + row["max"]) / 2
+    return first if abs(first - centre) >= abs(second - centre) else second
+
+
+def table(folder, benches):
     path = Path(folder) / "spec/values.csv"
     if not path.is_file():
         sys.exit(f"crossings.py: {path}: no such file; run `make crossings` first")
@@ -56,7 +66,9 @@ def table(folder):
     values = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            if record["where"] not in names:
+            # a row run at several settings of its own parameters gives its worst
+            corner = record["where"].split()[0]
+            if corner not in names:
                 continue
             if record["row"] not in specification:
                 sys.exit(f"crossings.py: row {record['row']} is not in the stage's configuration")
@@ -64,13 +76,18 @@ def table(folder):
                 value = float(record["value"])
             except ValueError:
                 sys.exit(f"crossings.py: row {record['row']} at {record['where']}: not a number: {record['value']}")
-            values[(record["row"], record["where"])] = value
+            key = (record["row"], corner)
+            row = specification[record["row"]]
+            values[key] = value if key not in values else worse(row, values[key], value)
     if not values:
         sys.exit(f"crossings.py: {path} holds no crossing corner")
 
+    # every row of the benches that ran, so that a row with no value at all still shows
+    chosen = {name for name, row in specification.items()
+              if row["figure"].split(".")[0] in benches and "samples" not in row}
     header = ["Row", "Limit", *names]
     lines = []
-    for name in sorted({row for row, _ in values}):
+    for name in sorted(chosen | {row for row, _ in values}):
         row = specification[name]
         cells = [name, limit(row)]
         for corner in names:
@@ -86,8 +103,8 @@ def table(folder):
 
 
 def main(argv):
-    if len(argv) != 1:
-        sys.exit("usage: python doc/crossings.py RUN_FOLDER")
+    if len(argv) < 2:
+        sys.exit("usage: python doc/crossings.py RUN_FOLDER BENCH...")
     described = ", ".join(
         f"{corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
         f"R {corner['res']}, C {corner['cap']})" for corner in corners())
@@ -105,7 +122,7 @@ def main(argv):
     print("(the threshold and tracking benches hold no amplifier). A row that a run could not")
     print("measure is shown as not run, and its reason is in the run's log.")
     print()
-    print(table(argv[0]))
+    print(table(argv[0], set(argv[1:])))
 
 
 if __name__ == "__main__":

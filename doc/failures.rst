@@ -686,3 +686,21 @@ schematic. Each entry gives what was seen, the cause and the fix.
      - Tails written as m = 8 copies of a 2/4 unit share one mismatch draw at the unit's
        sigma.
      - Single 16/4 devices.
+   * - gain_ota (crossing runs)
+     - At fast_low (ff, 1.7 V, 85 C, low R and C) the OTA's output sat at 26 mV and the loop
+       gain was -2.5 dB at 100 kHz, so the loops bench found no crossover there. The
+       half-scale replica with the first OTA had sat in the same place (2.5 dB at 100 kHz,
+       a crossover at 160 kHz), which the earlier crossing table passed at 122 degrees.
+     - The tail line driver (2.5/1 um under a 16/0.5 um limiter on pb) needs nearly its
+       whole gate drive to pass the line's current at the fast process with a 1.7 V supply,
+       so the output stage leaves its high-gain region.
+     - Not mended (pending). A 24 um limiter brought fast_low into regulation (14 dB at
+       100 kHz, 89.9 degrees) but its startup took 2.1 us and the slow margin fell from 59
+       to 56 degrees. A 5/1 um driver gave 86 degrees at fast_low and 43 at slow.
+   * - crossings (table)
+     - The crossing table left out the loop rows, whose bench failed at one corner, and the
+       threshold_cm row, which runs at two input common modes.
+     - The table listed only the rows with values at the crossing corners, keyed on the whole
+       place name, which carries the row's own settings after the corner.
+     - The table lists every row of the benches that ran, a missing value as not run, and
+       the worst value over a row's own settings at each corner.

@@ -86,3 +86,26 @@ Mean +/- three sigma        -30/+28   -41.1 / +35.1 %     -33.9 / +39.7 %     -2
 Every term meets its budget with the full replica and the low-offset OTA, and the row is met.
 The OTA keeps a systematic offset of -3.8 mV (-1.7% of gain) on the nominal die, on which the
 target divider was centred between the slow and fast corners, so its mean stays in the gain.
+
+4. Trim Search
+==============
+
+``make trim`` (commit 03431b1, the same 50 dies at tt) starts each die at the power-on code 7 and
+moves TRIM, as the estimator's outer loop does, only while the measured gain lies outside
+3.9 +/- 1.5%, to the code that the replica targets predict. The results are given below.
+
+=====================================  ============================================
+Figure                                 Value
+=====================================  ============================================
+Gain at code 16, mean and one sigma    3.905, 0.272 (6.96 %)
+Gain at code 16, range                 3.292 to 4.679
+Gain at the power-on code 7, range     2.660 to 3.797
+Codes picked                           8 to 26
+Moves                                  one on 41 dies, two on 9
+Dies inside 3.9 +/- 1.5 % at the end   50 of 50 (mean error 0.58 %, worst 1.497 %)
+Largest step between adjacent codes    2.54 %
+=====================================  ============================================
+
+On the same dies the mid-trim bench reads the gain at code 16 0.44% below the trim search's
+conversions (one sigma 0.13%, -0.69% to -0.12%), which agrees with its check against the stage
+bench in section 2. The trim search runs with a relative tolerance of 1e-3.
