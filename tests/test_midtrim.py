@@ -112,9 +112,20 @@ def test_missing_scalar_fails(tmp_path, monkeypatch):
 
 def test_garbled_ramps_fail(tmp_path, monkeypatch):
     run_folder(tmp_path, "step_v 0.05\ntarget_v 0.227\nreplica_out_v 0.227\ntail_line_v 0.68\n")
+    ramps = tmp_path / "midtrim_ramps.dat"
+    lines = ramps.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "oops", 1)
+    ramps.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="not a number"):
+        midtrim.main()
+
+
+def test_ramps_without_replica_columns_fail(tmp_path, monkeypatch):
+    run_folder(tmp_path, "step_v 0.05\ntarget_v 0.227\nreplica_out_v 0.227\ntail_line_v 0.68\n")
     (tmp_path / "midtrim_ramps.dat").write_text((CASES / "garbled.dat").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="no column"):
         midtrim.main()
 
 
