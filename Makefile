@@ -121,8 +121,10 @@ unit: setup
 # stage's long last runs leave cores idle that the drawn core can use. Their
 # cores add up to the machine's and no more: with eleven runs on eight cores
 # every ngspice run took 1.6 to 1.8 times the CPU time that it takes alone.
+# The drawn core's configuration ends within some 15 minutes on one core,
+# while the stage's takes about 30 on the rest.
 CORES       := $(shell nproc)
-CORE_CORES  := $(if $(filter 1 2 3,$(CORES)),1,2)
+CORE_CORES  := 1
 STAGE_CORES := $(shell echo $$(( $(CORES) > $(CORE_CORES) ? $(CORES) - $(CORE_CORES) : 1 )))
 
 signoff: setup layout $(LOGIC)

@@ -5,9 +5,21 @@ midtrim replica loop and main pair at mid trim, operating point and DC transfer
 .option num_threads=1 gminsteps=0
 
 * The loops' operating point takes some 30 s of gmin and source stepping
-* from zero, and converges at once from near its typical solution.
-.nodeset v(tail)=0.68 v(cmg)=0.77 v(rop)=1.45 v(ron)=1.23 v(xg.y)=0.29
-.nodeset v(vresp)=1.34 v(vresn)=1.34 v(rcm)=1.34
+* from zero, and converges at once from near its typical solution. The
+* node sets below are that solution at tt, and a mismatch sample starts
+* from them without source stepping.
+.nodeset v(tail)=0.6793 v(vresp)=1.3424 v(vresn)=1.3424 v(xa.rtm)=0.3360
+.nodeset v(xa.tm)=0.3347 v(xa.tailm)=0.6793 v(xa.cmgm)=0.7665 v(ron)=1.2304
+.nodeset v(cmg)=0.7665 v(rop)=1.4535 v(xa.rdp)=0.7848 v(xa.cascm)=1.4867
+.nodeset v(xa.dp)=0.7695 v(xa.dn)=0.7695 v(xa.rdn)=0.7563 v(casc)=1.4867
+.nodeset v(xa.cmm)=1.3424 v(rcm)=1.3419 v(xg.f1)=1.2250 v(xg.sa1)=0.5260
+.nodeset v(xg.f2)=1.2236 v(xg.sa2)=0.6465 v(xg.ta)=0.4771 v(xg.nt)=0.6306
+.nodeset v(xg.sb1)=0.3900 v(xg.sb2)=0.2697 v(xg.tb)=0.2232 v(xg.sf1)=1.5627
+.nodeset v(xg.sf2)=1.5627 v(pcas)=0.3283 v(xg.st)=1.5600 v(xg.md)=0.9169
+.nodeset v(xg.x)=0.6740 v(xg.sm1)=0.2155 v(xg.sm2)=0.2145 v(xg.y)=0.2589
+.nodeset v(pb)=0.6042 v(xg.z)=0.6740 v(xg.lim)=1.7500 v(xc.f1)=1.5881
+.nodeset v(xc.s1)=0.5309 v(xc.f2)=1.5880 v(vcmo)=1.3424 v(xc.s2)=0.5312
+.nodeset v(nb)=0.7929 v(xc.md)=0.7841
 
 * supply and enable
 vdd  vdd 0 {vdd}
