@@ -704,3 +704,20 @@ schematic. Each entry gives what was seen, the cause and the fix.
        place name, which carries the row's own settings after the corner.
      - The table lists every row of the benches that ran, a missing value as not run, and
        the worst value over a row's own settings at each corner.
+   * - CI (whole run)
+     - `time .ci/run` from a fresh clone of commit 27b70aa took 34 min 8 s on 8 cores and
+       162.9 CPU minutes, over the 30 minutes and 160 CPU minutes that CI is held to.
+     - The mid-trim row's 50 samples took 1232 s in their run folders, most samples
+       finding their operating point twice by source stepping, and the full replica
+       lengthened every whole-stage bench. The drawn core's configuration held two cores
+       that sat idle for the last 20 minutes of the run.
+     - The mid-trim bench starts its operating point from the typical node voltages of the
+       loops (no source stepping on the samples tried, the same figures), and the drawn
+       core's configuration runs on one core, which gives the stage's seven.
+   * - flow (bench)
+     - The CI run of commit 400f6b2 failed every flow row: the routing log read 1809
+       violations against none in the DRC report.
+     - The new register_arrival_slow row named no corner, so the flow bench ran at tt, slow
+       and fast at once, and the three flows wrote over each other in build/flow.
+     - The row runs at tt alone, as the other flow rows do, because the flow takes its own
+       slow and fast Liberty.
