@@ -129,9 +129,14 @@ The following figures and budgets are not rows, or come from runs outside CI.
   `crossings`). `doc/crossings.rst` holds the table.
 - The range bench puts the peak residue at 494.2 mV at fast, from code 18 scaled to a gain of
   3.98, and at 492.9 mV at code 18 itself, the highest code that the trim window accepts.
-- CI (`time .ci/run` from a fresh clone of commit 27b70aa) took 34 min 8 s on 8 cores and
-  162.9 CPU minutes (160.3 user, 2.6 sys), over the 30 minutes and 160 CPU minutes it is held to
-  (pending `ci_time`).
+- CI (`time .ci/run` from a fresh clone of commit 27b70aa, the run of the tables above) took
+  34 min 8 s on 8 cores and 162.9 CPU minutes (160.3 user, 2.6 sys), over the 30 minutes and 160
+  CPU minutes it is held to. With the mid-trim operating point started from the typical node
+  voltages and the drawn core's configuration on one core, a run of commit 400f6b2 took 29 min 59 s
+  and 158.2 CPU minutes, but it failed its flow rows, because the new register_arrival_slow row
+  ran the flow bench at three corners at once in one folder (pending `ci_time`). The
+  register_arrival_slow row reads 40.80 ns in the run of commit 27b70aa, where the flow bench
+  printed it without a row.
 
 Figure 1 shows the residue of the 10 fitted staircase conversions and the error of the reconstructed
 input at tt, drawn by `doc/plots.py` from the stage bench record at tt of the same `.ci/run`.
