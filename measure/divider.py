@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from .probe import CODES, MID_CODE
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 LADDER = ROOT / "cells" / "ladder.sp"
 
-CODES = 32
-MID_CODE = 16
 WIDTH = 1.41
 
 # res_high_po at w = 1.41 um on the kit's tt model: 230.3 ohm per um of body and 277.9 ohm

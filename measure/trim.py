@@ -5,6 +5,7 @@
 import numpy as np
 
 from . import probe
+from .taps import steps_pct
 from .waves import MeasureError, entry, report
 
 TARGET = 3.9
@@ -73,7 +74,7 @@ def main():
     for code, gain in visited:
         print(f"# search at code {code:2d}: gain {gain:.4f}")
 
-    steps = 100 * (gains[1:] / gains[:-1] - 1)
+    steps = steps_pct(gains)
     report("step_min_pct", float(np.min(steps)))
     report("step_max_pct", float(np.max(steps)))
     report("gain_mid", gain_mid)
