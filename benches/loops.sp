@@ -35,7 +35,10 @@ cln  vresn 0 0.5p
 
 * the core's supply runs through its own 0 V source for its current
 vcore vdd vddcore 0
-xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg vdd 0 vddcore 0 amp_core
+* TOP high and TOPB low for the track phase; the amplify phase is set below
+vtop  top  0 {vdd}
+vtopb topb 0 0
+xa   inp inn vresp vresn rip rin rop ron rcm tail casc cmg top topb vddcore 0 amp_core
 xg   ropb ronb tgtp tgtn tail nb pb pcas en enb vdd 0 gain_ota
 xc   rcmb vcmo cmg nb pb pcas en vdd 0 cm_amp
 xb   en enb nb pb pcas casc vcmo vdd 0 bias
@@ -51,6 +54,8 @@ vijc rcmb rcm dc 0 ac 0
 .control
 set num_threads=1
 op
+let vdd_v            = v(vdd)
+set supply_v         = "$&vdd_v"
 let tail_line_v      = v(tail)
 let main_drain_v     = v(xa.tm)
 let replica_drain_v  = v(xa.rtm)
@@ -72,7 +77,7 @@ echo "casc_v = $&v(casc)"
 echo "vcmo_v = $&v(vcmo)"
 echo "ota_y_v = $&v(xg.y)"
 
-* gain loop
+* gain loop, track phase (TOP high)
 ac dec 40 100k 3g
 let tgain = -(v(rop) - v(ron))/(v(ropb) - v(ronb))
 let tdb = db(tgain)
@@ -84,7 +89,7 @@ let gain_pm = gain_pm - 360*floor((gain_pm + 180)/360)
 meas ac gain_lf_db find tdb at=100k
 echo "gain_pm_deg = $&gain_pm"
 
-* CM loop
+* CM loop, track phase
 alter vijp ac = 0
 alter vijn ac = 0
 alter vijc ac = 1
@@ -98,5 +103,42 @@ let cm_pm = 180 + cm_ph
 let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
 meas ac cm_lf_db find cdb at=100k
 echo "cm_pm_deg = $&cm_pm"
+
+* Amplify phase (TOP low, TOPB high): the main amplifier's tail, cascode
+* and CM source gates sit on their hold capacitors, off the loops' lines.
+alter vtop dc = 0
+alter vtopb dc = $supply_v
+op
+echo "amp_topb_v = $&v(topb)"
+echo "amp_cmg_v = $&v(cmg)"
+echo "amp_held_cm_gate_v = $&v(xa.cmgm)"
+echo "amp_tail_line_v = $&v(tail)"
+
+* CM loop, amplify phase
+ac dec 40 100k 3g
+let acm = -v(rcm)/v(rcmb)
+let acdb = db(acm)
+let acph = 180/pi*cph(acm)
+meas ac amp_cm_ugf_hz when acdb=0
+meas ac amp_cm_ph find acph at=amp_cm_ugf_hz
+let amp_cm_pm = 180 + amp_cm_ph
+let amp_cm_pm = amp_cm_pm - 360*floor((amp_cm_pm + 180)/360)
+meas ac amp_cm_lf_db find acdb at=100k
+echo "amp_cm_pm_deg = $&amp_cm_pm"
+
+* gain loop, amplify phase
+alter vijp ac = 0.5
+alter vijn ac = -0.5
+alter vijc ac = 0
+ac dec 40 100k 3g
+let again = -(v(rop) - v(ron))/(v(ropb) - v(ronb))
+let agdb = db(again)
+let agph = 180/pi*cph(again)
+meas ac amp_gain_ugf_hz when agdb=0
+meas ac amp_gain_ph find agph at=amp_gain_ugf_hz
+let amp_gain_pm = 180 + amp_gain_ph
+let amp_gain_pm = amp_gain_pm - 360*floor((amp_gain_pm + 180)/360)
+meas ac amp_gain_lf_db find agdb at=100k
+echo "amp_gain_pm_deg = $&amp_gain_pm"
 .endc
 .end
