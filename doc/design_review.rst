@@ -290,8 +290,9 @@ records of the first whole-stage circuit.
 5. Fourth review
 ================
 
-The cases below came from a reading of the third revision of the plan, the specification,
-the earlier findings and the nine cell files, against the records of commit 7f52e2c.
+Cases R28 to R31 came from a reading of the third revision of the plan, the specification,
+the earlier findings and the nine cell files, against the records of commit 7f52e2c, and R32
+from the loops bench run in the amplify phase.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +343,9 @@ the earlier findings and the nine cell files, against the records of commit 7f52
      - Not covered in this release. The rows ``threshold_cm`` (pending) and
        ``threshold_vcm`` hold the present comparator, and the switched-capacitor input
        comes with the input common-mode work.
+   * - R32
+     - The CM loop's margin was taken only while tracking; amplifying, its line loses the
+       main sources' gates (49 degrees at tt).
+     - medium
+     - 0.65 pF fixed on the CM line.
+     - ``loops`` bench in both phases (row ``cm_loop_pm_amplify``).

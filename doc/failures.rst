@@ -721,3 +721,17 @@ schematic. Each entry gives what was seen, the cause and the fix.
        and fast at once, and the three flows wrote over each other in build/flow.
      - The row runs at tt alone, as the other flow rows do, because the flow takes its own
        slow and fast Liberty.
+   * - cm_amp, loops (bench)
+     - The CM loop kept 49.36 degrees at 19.0 MHz at tt and 50.92 at fast while the stage
+       amplifies (TOP low, TOPB high), against 87.71 and 82.79 while it tracks. The loops
+       bench tied TOP high, so it only ran the track phase.
+     - While the array tracks, the CM line also carries the main CM sources' gates and
+       their hold capacitor, which set the loop's dominant pole. While the stage
+       amplifies, the hold switches take them off, and only 32 fF of compensation, the
+       wiring and the replica's gates remain, so the crossover doubles.
+     - The bench opens both loops in both phases (rows cm_loop_pm_amplify and
+       gain_loop_pm_amplify). A fixed 0.65 pF MIM (18 x 18 um) on the CM line, and the
+       cm_amp tails at 4.5 uA a side to slew it: 74.0, 94.0 and 65.5 degrees amplifying,
+       92.9, 92.6 and 86.0 tracking at tt, slow and fast. A 0.51 pF MIM with the tails at
+       3 uA took the wake to 0.894 us at tt and fast, and 120 um of degeneration in place
+       of 60 took startup at fast to 0.975 us; neither was kept.
