@@ -734,4 +734,6 @@ schematic. Each entry gives what was seen, the cause and the fix.
        cm_amp tails at 4.5 uA a side to slew it: 74.0, 94.0 and 65.5 degrees amplifying,
        92.9, 92.6 and 86.0 tracking at tt, slow and fast. A 0.51 pF MIM with the tails at
        3 uA took the wake to 0.894 us at tt and fast, and 120 um of degeneration in place
-       of 60 took startup at fast to 0.975 us; neither was kept.
+       of 60 took startup at fast to 0.975 us; neither was kept. The kept line still reaches
+       its level about 100 ns later after a wake (probe of the wake deck at tt), so the wake
+       at tt is 0.794 us, over the 0.7 us budget, from 0.694.
