@@ -39,7 +39,7 @@ The analog stage ``hebline_stage`` has the pins below.
 Pin         Direction  Function
 ==========  =========  =====================================================================
 VDD, VSS    supply     1.7 to 1.9 V
-VINP/VINN   input      differential input, 1.0 Vpp full scale, common mode vcm +/- 100 mV
+VINP/VINN   input      differential input, 1.0 Vpp full scale, common mode vcm
 VREFP/N     input      reference, Vr = VREFP - VREFN = 0.5 V centred on vcm = 0.9 V
 CLK         input      10 MHz, high tracks, the falling edge samples
 EN          input      high operates, low powers the stage down
@@ -48,6 +48,9 @@ TRIM[4:0]   input      replica gain target, 1.6 to 2.4% a step, from hebline_dig
 THERM[6:1]  output     comparator decisions, valid from 5 ns after a falling CLK edge to the next
 VRESP/N     output     residue, +/-0.5 V differential, common mode about VDD - 0.45 V
 ==========  =========  =====================================================================
+
+The rows of section 3 are measured with the input common mode at vcm; at vcm +/- 100 mV the gain
+row and the comparator thresholds fail.
 
 The estimator ``hebline_digital`` is clocked by CLK and has the pins below.
 
@@ -69,8 +72,8 @@ DOUT[11:0]     output     corrected output, two's complement, 1 LSB = 1 V / 4096
 
 The table below gives every row of the specification and the project's own rows over the three
 corners (tt: 1.8 V, 27 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
-Typ is the tt figure, and min and max span the corners and, for threshold_cm, both ends of the
-input common-mode range. For the mismatch rows (threshold, dither_step) min and max are the mean
+Typ is the tt figure, and min and max span the corners and, for threshold_cm, the row's two input
+common modes, vcm - 100 mV and vcm + 100 mV. For the mismatch rows (threshold, dither_step) min and max are the mean
 minus and plus three sigma of 50 samples at tt. Source names the view: model, sch (a bench that
 holds no amplifier), ext core (whole stage with the extracted core), ext (the drawn core's own
 configuration), rtl (the logic benches) or routed (the estimator after the ORFS flow). The table
@@ -203,7 +206,8 @@ An outer loop keeps the analog gain in its window. TRIM moves by one step only w
 estimate leaves 3.9 +/- 1.5%, the weights take the nominal step ratio of the replica target at the
 move, and adaptation holds for 16 conversions while the replica loop settles. The replica gain
 rises 2.44% a code from 0.68 of its mid-code value at code 0 to code 16, then one divider unit
-of 50 a code, 2.0% falling to 1.56%, to 1.30 at code 31.
+of 50 a code, 2.0% falling to 1.56%, to 1.30 at code 31. At fast the measured stage gain at code 31
+is only 1.157 times that at code 16 (model bench of the CI run of commit bf48fe5).
 
 The reset values are the typical-corner weights. EN never resets a register, and EN low restarts a
 32-conversion hold-off whose release is synchronised to CLK, so the weights found before a sleep

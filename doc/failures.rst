@@ -737,3 +737,9 @@ schematic. Each entry gives what was seen, the cause and the fix.
        of 60 took startup at fast to 0.975 us; neither was kept. The kept line still reaches
        its level about 100 ns later after a wake (probe of the wake deck at tt), so the wake
        at tt is 0.794 us, over the 0.7 us budget, from 0.694.
+   * - datasheet, README
+     - The pin table gave the input common mode as vcm +/- 100 mV, and the README gave the
+       comparators' common-mode range with no conditions.
+     - Every row is measured at vcm, and at vcm +/- 100 mV the gain row and the thresholds
+       fail; the threshold bench drives each comparator alone, with an ideal strobe.
+     - The pin table gives vcm, and the threshold figures name their bench's conditions.

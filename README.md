@@ -113,13 +113,16 @@ The following figures and budgets are not rows, or come from runs outside CI.
   after, while the main tail drain recovers, so the 4.2 ns aim is missed in the tail. The settling
   time itself is 29.57 ns at slow on the extracted core, inside the 30 ns budget.
 - The wake is 0.794 us at tt and at fast, inside the row but over the 0.7 us budget.
-- The input common-mode range over which every comparator threshold stays within the 3 mV of the
-  threshold_cm row is vcm - 30 mV to vcm + 17 mV at slow, vcm - 37 mV to vcm + 28 mV at tt and
-  vcm - 47 mV to vcm + 29 mV at fast (threshold bench swept in 25 mV steps with
+- On the threshold bench, where the ladder and the six comparators stand alone, each comparator
+  driven from its own 50 ohm source with an ideal strobe and AMP 3.5 ns after it, every threshold
+  stays within the 3 mV of the threshold_cm row from vcm - 30 mV to vcm + 17 mV at slow,
+  vcm - 37 mV to vcm + 28 mV at tt and vcm - 47 mV to vcm + 29 mV at fast (swept in 25 mV steps with
   `signoff sim signoff/hebline.toml threshold --samples 0 --corner tt,slow,fast --at
   cm_offset=-0.1,...,0.1 --at window=0.064`, before the replica target change, which does not
-  touch the comparators' taps). The specification's range of vcm +/- 100 mV is not met, and the
-  row stays pending.
+  touch the comparators' taps). In the stage the comparators share VINP and VINN with the sampling
+  array and take STRB and AMP from clockgen, which the bench does not hold, so these ranges and the
+  threshold_cm figures are the bench's. The range of vcm +/- 100 mV that the project's threshold_cm
+  row asks for is not met, and the row stays pending.
 - The model at each corner takes its transfer from the transistor conversions at 10 MS/s with
   the extracted core and the gain at TRIM codes 0, 7, 16 and 31. From the power-on code 7 its
   estimator settles TRIM at 16 at tt, 15 at slow and 17 at fast, near conversion 270,500. SNDR on
@@ -182,6 +185,8 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 - The residue is read 1 ns before each rising CLK edge, the decisions at the same instant and the
   input at the falling edge. The first two conversions of a record are warm-up and are not fitted.
   The stage bench runs a staircase of 10 levels from -0.5 V to +0.5 V, one conversion each.
+  Every row is measured with the input common mode at vcm; at vcm +/- 100 mV the gain row and the
+  comparator thresholds fail.
 - In the stage bench DITHER and TRIM come from hebline_digital, which runs in Icarus through d_cosim
   and sees CLK, EN and THERM of the stage, a reset pulse at the start and BACKEND held at code 128.
   The logic sets DITHER for the next conversion at the rising CLK edge, so the bit is read with
@@ -210,7 +215,8 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
   sampling capacitance, because its own sampled noise belongs to it.
 - The threshold bench searches each comparator's threshold with six halvings of a +/-16 mV window
   and one strobe a run (0.5 mV resolution). Its command builds the ladder and comparator lines
-  from `cells/hebline_stage.sp`, so the comparators see their taps as the stage wires them. A
+  from `cells/hebline_stage.sp`, so the comparators see their taps as the stage wires them. Each
+  comparator is driven from its own 50 ohm source, with an ideal strobe and AMP 3.5 ns after it. A
   comparator that decides one way over the whole window reports the window's end, a lower bound
   of its error. The threshold_vcm row runs it at vcm, and the threshold_cm row moves the input
   common mode by +/-100 mV with the reference held on vcm.
