@@ -49,8 +49,8 @@ THERM[6:1]  output     comparator decisions, valid from 5 ns after a falling CLK
 VRESP/N     output     residue, +/-0.5 V differential, common mode about VDD - 0.45 V
 ==========  =========  =====================================================================
 
-The rows of section 3 are measured with the input common mode at vcm; at vcm +/- 100 mV the gain
-row and the comparator thresholds fail.
+The rows of section 3 other than threshold_cm are measured with the input common mode at vcm; at
+vcm +/- 100 mV the gain row and the comparator thresholds fail.
 
 The estimator ``hebline_digital`` is clocked by CLK and has the pins below.
 
@@ -73,12 +73,12 @@ DOUT[11:0]     output     corrected output, two's complement, 1 LSB = 1 V / 4096
 The table below gives every row of the specification and the project's own rows over the three
 corners (tt: 1.8 V, 27 C; slow: ss, 1.7 V, -40 C, high R and C; fast: ff, 1.9 V, 85 C, low R and C).
 Typ is the tt figure, and min and max span the corners and, for threshold_cm, the row's two input
-common modes, vcm - 100 mV and vcm + 100 mV. For the mismatch rows (threshold, dither_step) min and max are the mean
-minus and plus three sigma of 50 samples at tt. Source names the view: model, sch (a bench that
-holds no amplifier), ext core (whole stage with the extracted core), ext (the drawn core's own
-configuration), rtl (the logic benches) or routed (the estimator after the ORFS flow). The table
-was written by ``doc/results.py`` from the values of the ``.ci/run`` that ran from a fresh clone of
-commit bf48fe5, and the README's results table comes from the same values. The loop rows
+common modes, vcm - 100 mV and vcm + 100 mV. For the mismatch rows (threshold, dither_step) min and
+max are the mean minus and plus three sigma of 50 samples at tt. Source names the view: model, sch
+(a bench that holds no amplifier), ext core (whole stage with the extracted core), ext (the drawn
+core's own configuration), rtl (the logic benches) or routed (the estimator after the ORFS flow).
+The table was written by ``doc/results.py`` from the values of the ``.ci/run`` that ran from a fresh
+clone of commit bf48fe5, and the README's results table comes from the same values. The loop rows
 gain_loop_pm and cm_loop_pm are taken while the array tracks (TOP high), and gain_loop_pm_amplify
 and cm_loop_pm_amplify while the stage amplifies (TOP low), with the main amplifier's tail, cascode
 and CM-source gates on their hold capacitors.

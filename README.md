@@ -185,8 +185,8 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make t
 - The residue is read 1 ns before each rising CLK edge, the decisions at the same instant and the
   input at the falling edge. The first two conversions of a record are warm-up and are not fitted.
   The stage bench runs a staircase of 10 levels from -0.5 V to +0.5 V, one conversion each.
-  Every row is measured with the input common mode at vcm; at vcm +/- 100 mV the gain row and the
-  comparator thresholds fail.
+  Every row but threshold_cm is measured with the input common mode at vcm; at vcm +/- 100 mV the
+  gain row and the comparator thresholds fail.
 - In the stage bench DITHER and TRIM come from hebline_digital, which runs in Icarus through d_cosim
   and sees CLK, EN and THERM of the stage, a reset pulse at the start and BACKEND held at code 128.
   The logic sets DITHER for the next conversion at the rising CLK edge, so the bit is read with
