@@ -13,8 +13,8 @@ STIMULUS  := $(patsubst %,benches/%_stimulus.inc,stage settle wake nyquist)
 
 LOGIC     := build/hebline_digital.vvp
 
-CROSSINGS := slow_hot,fast_low,slow_low_rc,fast_high_rc
-CROSSING_BENCHES := settle loops startup threshold tracking
+CROSSINGS := slow_hot,fast_low,typ_hot,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := settle loops startup wake threshold tracking
 
 .PHONY: all setup stage layout layout-plot flow test unit signoff pending stimulus lock plots docs crossings trim taps clean
 

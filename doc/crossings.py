@@ -107,7 +107,8 @@ def main(argv):
         sys.exit("usage: python doc/crossings.py RUN_FOLDER BENCH...")
     described = ", ".join(
         f"{corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
-        f"R {corner['res']}, C {corner['cap']})" for corner in corners())
+        f"R {corner.get('res', 'typical')}, C {corner.get('cap', 'typical')})"
+        for corner in corners())
     print("=================================")
     print("Hebline Crossing Runs")
     print("=================================")
