@@ -37,7 +37,16 @@ xmc  pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xsd  dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd1 dtop casc vss sky130_fd_pr__res_high_po w=0.35 l=65.2
 xrd2 casc vcmo vss sky130_fd_pr__res_high_po w=0.35 l=30.3
-xrd3 vcmo vss  vss sky130_fd_pr__res_high_po w=0.35 l=290.0
+xrd3 vcmo dbot vss sky130_fd_pr__res_high_po w=0.35 l=290.0
+xbd  dbot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VCMO preset
+* VCMO is held at VDD in power-down and comes within 30 mV of its tap some
+* 0.2 to 0.4 us after a wake. Until the tail is on, the replica's outputs
+* sit at VDD, and a VCMO already at its tap would have the CM amplifier pull
+* the CM line back up from where its wake kick left it.
+xpv  vcmo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcv  vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads (estimate)
 cwc  casc vss 20f

@@ -27,11 +27,16 @@ xm2  cmg md vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6
 * power down
 xpc  cmg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* compensation, tied to VDD like the source gates it holds
+* compensation and wake kick
 * 0.65 pF, near the load of the main sources' gates and hold capacitor,
 * which join the line only while the array tracks, so the loop crosses at
-* 5.9 MHz tracking and 11.9 MHz amplifying at tt, below the replica's poles
-xcc  cmg vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* 5.9 MHz tracking and 11.9 MHz amplifying at tt, below the replica's poles.
+* Its far plate falls with EN's rising edge, which takes the line from VDD
+* to near its operating point at once. Slewed down by the pair alone, the
+* line arrived after the tail, and the replica's outputs collapsed.
+xkp  kick en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkn  kick en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc  cmg kick sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * CM line wiring to both arrays (estimate)
 cwg  cmg vss 30f

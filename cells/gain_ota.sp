@@ -92,14 +92,16 @@ xcl   x     x     md    vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.
 * Output stage, 4 uA
 * ----------------------------------------------------------------------
 
-xs2   y     x     vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* W/L = 8 keeps it in saturation where y sits near 0.16 V, at 1.7 V with low
+* resistance
+xs2   y     x     vss   vss  sky130_fd_pr__nfet_01v8 w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
 xl2   y     pb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * nulling resistor, about 50 kohm
-* The 144 fF Miller cap puts the crossover near 4 MHz with the first
-* stage's 14 uS.
+* The 160 fF Miller cap holds the crossover near 6 MHz at slow, where the
+* tail line's own pole lies not far above it.
 xrz   x     z     vss        sky130_fd_pr__res_high_po w=0.35 l=50
-xcc   z     y                sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcc   z     y                sky130_fd_pr__cap_mim_m3_1 w=9   l=9
 cwx   x     vss   5f
 * Miller cap bottom plate (estimate)
 cwy   y     vss   20f
@@ -114,9 +116,10 @@ cwy   y     vss   20f
 * there. The cap also bounds the replica's overshoot after a wake.
 
 xlim  lim   pb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=16  l=0.5 ad=4.64  as=4.64  pd=32.6  ps=32.6
-* narrow, so y runs near 0.2 to 0.3 V and has little dead range to cross
-* while the line sits on its limiter after a wake
-xctl  tail  y     lim   vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=1   ad=0.725 as=0.725 pd=5.58  ps=5.58
+* narrow, so y has little dead range to cross while the line sits on its
+* limiter after a wake, and wide enough to keep y some 0.15 V off the rail
+* at 1.7 V with the fast process and low resistance
+xctl  tail  y     lim   vdd  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * power down
 * y is held low, so the line is driven from its limiter as soon as the

@@ -291,8 +291,9 @@ records of the first whole-stage circuit.
 ================
 
 Cases R28 to R31 came from a reading of the third revision of the plan, the specification,
-the earlier findings and the nine cell files, against the records of commit 7f52e2c, and R32
-from the loops bench run in the amplify phase.
+the earlier findings and the nine cell files, against the records of commit 7f52e2c, R32
+from the loops bench run in the amplify phase, and R33 from the wake bench at the crossing
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +350,9 @@ from the loops bench run in the amplify phase.
      - medium
      - 0.65 pF fixed on the CM line.
      - ``loops`` bench in both phases (row ``cm_loop_pm_amplify``).
+   * - R33
+     - After a wake the CM line lagged the tail at 1.7 V and 85 C; the OTA wound up and the
+       wake took 1.29 us.
+     - high
+     - CM line kicked at wake, VCMO preset, wider driver.
+     - ``wake`` bench at the crossing corners (``make crossings``).

@@ -132,10 +132,10 @@ The following figures and budgets are not rows, or come from runs outside CI.
 - The estimator maps to 6,817 cells on a short list of sky130_fd_sc_hd cells, on a 382.2 um square
   die. The flow bench took 391 s of CPU and 252 s of wall time in the CI run of commit bf48fe5,
   within the 8 CPU minutes planned for it.
-- The crossing runs (`make crossings`) meet settling, startup, threshold_vcm and tracking_hd3 at
-  the four crossing corners, miss threshold_cm as above, and find no loop crossover at the fast
-  process with a 1.7 V supply, where the gain OTA's output sits near its rail (pending
-  `crossings`). `doc/crossings.rst` holds the table.
+- The crossing runs (`make crossings`) meet every row of the settle, loops, startup, wake,
+  threshold and tracking benches at the five crossing corners but threshold_cm, which they miss
+  as above. The wake there is 0.694 to 0.994 us, 0.994 us at fast_low (ff, 1.7 V, 85 C, R and C
+  low), and startup 0.671 to 1.602 us. `doc/crossings.rst` holds the table.
 - The range bench puts the peak residue at 494.1 mV at fast, from code 18 scaled to a gain of
   3.98, and at 492.8 mV at code 18 itself, the highest code that the trim window accepts.
 - CI (`time .ci/run` from a fresh clone of commit bf48fe5, the run of the tables above, with an
