@@ -30,7 +30,7 @@ xpc  cmg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * compensation and wake kick
 * 0.65 pF, near the load of the main sources' gates and hold capacitor,
 * which join the line only while the array tracks, so the loop crosses at
-* 5.9 MHz tracking and 11.9 MHz amplifying at tt, below the replica's poles.
+* 5.5 MHz tracking and 11.1 MHz amplifying at tt, below the replica's poles.
 * Its far plate falls with EN's rising edge, which takes the line from VDD
 * to near its operating point at once. Slewed down by the pair alone, the
 * line arrived after the tail, and the replica's outputs collapsed.

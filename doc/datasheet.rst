@@ -78,7 +78,7 @@ max are the mean minus and plus three sigma of 50 samples at tt. Source names th
 (a bench that holds no amplifier), ext core (whole stage with the extracted core), ext (the drawn
 core's own configuration), rtl (the logic benches) or routed (the estimator after the ORFS flow).
 The table was written by ``doc/results.py`` from the values of the ``.ci/run`` that ran from a fresh
-clone of commit bf48fe5, and the README's results table comes from the same values. The loop rows
+clone of commit 58e4aea, and the README's results table comes from the same values. The loop rows
 gain_loop_pm and cm_loop_pm are taken while the array tracks (TOP high), and gain_loop_pm_amplify
 and cm_loop_pm_amplify while the stage amplifies (TOP low), with the main amplifier's tail, cascode
 and CM-source gates on their hold capacitors.
@@ -88,29 +88,29 @@ and CM-source gates on their hold capacitors.
 =====================  ===============================  ===========  =========  ========  =======  =====  ========
 Row                    Figure                           Limit        Min        Typ       Max      Unit   Source  
 =====================  ===============================  ===========  =========  ========  =======  =====  ========
-gain                   stage.gain                       3.8 to 4     3.815      3.88      3.963    V/V    ext core
-settling               settle.time_ns                   <= 40        12.17      16.53     29.57    ns     ext core
-noise                  noise.input_uv                   <= 200       142.7      149.2     158.7    uVrms  ext core
+gain                   stage.gain                       3.8 to 4     3.818      3.883     3.965    V/V    ext core
+settling               settle.time_ns                   <= 40        12.17      16.53     29.55    ns     ext core
+noise                  noise.input_uv                   <= 200       142.7      149.3     158.7    uVrms  ext core
 threshold              threshold.error_mv               <= 31        -0.007143  6.85      13.71    mV     sch
-wake                   wake.settle_us                   <= 1         0.594      0.794     0.794    us     ext core
-power                  stage.power_mw                   <= 1.5       1.287      1.287     1.287    mW     ext core
-function_tt            stage.error_lsb                  <= 0.5       0.07506    0.07506   0.07506  LSB    ext core
-function               stage.error_lsb                  <= 0.5       0.06776    0.07506   0.1304   LSB    ext core
-gain_loop_pm           loops.gain_pm_deg                >= 50        56.86      71.14     80.59    deg    ext core
-cm_loop_pm             loops.cm_pm_deg                  >= 50        86.01      92.87     92.87    deg    ext core
-startup                startup.time_us                  <= 2         0.6131     0.7257    0.8893   us     ext core
-power_down             pd.current_ua                    <= 1         5.175                5.175    uA     ext core
-sndr                   model.sndr_db                    >= 56        58.09      58.5      58.5     dB     model
-sndr_stretch           model.sndr_db                    >= 59        58.09      58.5      58.5     dB     model
-model_match            model.residue_error_pct          <= 0.25      0.02316    0.03175   0.04825  % FS   model
+wake                   wake.settle_us                   <= 1         0.594      0.594     0.694    us     ext core
+power                  stage.power_mw                   <= 1.5       1.289      1.289     1.289    mW     ext core
+function_tt            stage.error_lsb                  <= 0.5       0.07496    0.07496   0.07496  LSB    ext core
+function               stage.error_lsb                  <= 0.5       0.07496    0.07496   0.1319   LSB    ext core
+gain_loop_pm           loops.gain_pm_deg                >= 50        56.93      71.69     81.29    deg    ext core
+cm_loop_pm             loops.cm_pm_deg                  >= 50        91.71      96.36     96.36    deg    ext core
+startup                startup.time_us                  <= 2         0.7651     0.7651    0.922    us     ext core
+power_down             pd.current_ua                    <= 1         5.055                5.055    uA     ext core
+sndr                   model.sndr_db                    >= 56        58.09      58.52     58.52    dB     model
+sndr_stretch           model.sndr_db                    >= 59        58.09      58.52     58.52    dB     model
+model_match            model.residue_error_pct          <= 0.25      0.02727    0.0319    0.04826  % FS   model
 estimator_bench        logic.failures                   <= 0         0          0         0               rtl
 estimator_reset        logic.unknown_outputs            <= 0         0          0         0               rtl
 flow_violations        flow.violations                  <= 0         0          0         0               routed
 slack_slow             flow.slack_slow_ns               >= 0         0.9221     0.9221    0.9221   ns     routed
 slack_fast             flow.slack_fast_ns               >= 0         0.2932     0.2932    0.2932   ns     routed
-midtrim_gain           midtrim.error_pct                -30 to 28    -21.27     -0.3216   20.62    %      ext core
-cm_loop_pm_amplify     loops.amp_cm_pm_deg              >= 50        65.49      74.01     93.97    deg    ext core
-gain_loop_pm_amplify   loops.amp_gain_pm_deg            >= 50        65.37      77.42     82.22    deg    ext core
+midtrim_gain           midtrim.error_pct                -30 to 28    -21.22     -0.255    20.71    %      ext core
+cm_loop_pm_amplify     loops.amp_cm_pm_deg              >= 50        75.89      86.8      93.74    deg    ext core
+gain_loop_pm_amplify   loops.amp_gain_pm_deg            >= 50        65.46      78.8      83.31    deg    ext core
 threshold_cm           threshold.error_mv               <= 3         7.75       16.75     27.75    mV     sch
 threshold_vcm          threshold.error_mv               <= 3         1.25       1.25      1.75     mV     sch
 peak_residue_fast      range.peak_residue_mv            <= 500       494.1                494.1    mV     ext core
@@ -123,7 +123,7 @@ register_arrival_slow  flow.arrival_slow_ns             <= 50        40.8       
 =============  ==============  =====  =====  =====  =====  ====  ======
 Row            Figure          Limit  Min    Typ    Max    Unit  Source
 =============  ==============  =====  =====  =====  =====  ====  ======
-settling_core  settle.time_ns  <= 40  12.17  16.53  29.57  ns    ext
+settling_core  settle.time_ns  <= 40  12.17  16.53  29.55  ns    ext
 =============  ==============  =====  =====  =====  =====  ====  ======
 
 .. results-end
@@ -212,7 +212,7 @@ estimate leaves 3.9 +/- 1.5%, the weights take the nominal step ratio of the rep
 move, and adaptation holds for 16 conversions while the replica loop settles. The replica gain
 rises 2.44% a code from 0.68 of its mid-code value at code 0 to code 16, then one divider unit
 of 50 a code, 2.0% falling to 1.56%, to 1.30 at code 31. At fast the measured stage gain at code 31
-is only 1.157 times that at code 16 (model bench of the CI run of commit bf48fe5).
+is only 1.196 times that at code 16 (model bench of the CI run of commit 58e4aea).
 
 The reset values are the typical-corner weights. EN never resets a register, and EN low restarts a
 32-conversion hold-off whose release is synchronised to CLK, so the weights found before a sleep
@@ -255,7 +255,7 @@ lfsr            31                  dither LFSR, seed 0x2A5FC3E1
 TRIM            5                   replica target code, reset 7
 ==============  ======  ==========  =========================================================
 
-The model bench of the same ``make test`` run (commit bf48fe5) runs the estimator RTL with the
+The model bench of the same ``make test`` run (commit 58e4aea) runs the estimator RTL with the
 model of each corner for 2^20 + 2^14 conversions of a -1 dBFS tone at 4.9005 MHz, from the
 power-on code 7. The table below gives what it found. The stage gain is the fitted c1 at mid code,
 and SNDR is taken on the last 16384 samples.
@@ -263,9 +263,9 @@ and SNDR is taken on the last 16384 samples.
 =======  ==========  ===========  ==========  =========  ==========  ===========
 Corner   Gain (mid)  c3 (V^-2)    Noise (uV)  HD3 (dBc)  Final TRIM  SNDR (dB)
 =======  ==========  ===========  ==========  =========  ==========  ===========
-tt       3.873       -11.0        132         -86.6      16          58.50
-slow     3.960       -23.2        108         -65.2      15          58.09
-fast     3.802       -5.7         159         -95.4      17          57.42
+tt       3.875       -11.0        132         -86.6      16          58.52
+slow     3.962       -23.2        108         -65.2      15          58.09
+fast     3.805       -5.7         159         -95.4      17          57.67
 =======  ==========  ===========  ==========  =========  ==========  ===========
 
 The noise is the input-referred estimate from .noise at the corner's own temperature, and HD3 is

@@ -746,20 +746,20 @@ schematic. Each entry gives what was seen, the cause and the fix.
        gain and its first stage wound up. It unwound at the rate of a gain error of a few
        percent, and at 1.7 V and 85 C its output then crept up from a rail only 0.15 V below
        its operating point, where the driver left the loop a 1.7 MHz crossover.
-     - The CM line's 0.65 pF MIM now hangs from a node that falls with EN, which kicks the
-       line to near its level; VCMO is held at VDD in power-down and comes within 30 mV of its
-       tap 0.2 to 0.4 us after EN, so the CM amplifier does not pull the line back up while the tail is
-       off; the tail line driver is 4/1 um for 2.5/1 um, the OTA's output device 8/1 um for
-       4/2 um and its Miller capacitor 160 fF for 144 fF. Wake 0.594 to 0.994 us over tt,
-       slow, fast and the five crossing corners (0.994 us at fast_low, where the gain loop
-       now regulates). Attempts not kept: the kick alone (1.094 us at slow_hot); the kick
-       with VCMO lifted by 1.5 pF from EN instead of the preset (1.094 and 1.194 us at
-       slow_hot and tt, 1.7 V, 85 C); the preset with the old driver (0.894 and 0.994 us at
-       tt, 1.7 V, 85 C and slow_low_rc); a 10/1 um driver, which lifted the OTA's output
-       off the rail but left the gain ringing by 1% from one conversion to the next at
-       slow. A clamp on the OTA's first stage near its operating point would save a further
-       0.1 to 0.2 us (ideal clamp in a copy of the deck), but a transistor clamp must sit
-       some 0.3 V higher to keep its leakage out of the OTA's offset.
+     - The CM line's 0.65 pF MIM now hangs from a node that falls with EN, which kicks the line to
+       near its level; VCMO is held at VDD in power-down and comes within 30 mV of its tap 0.2 to
+       0.4 us after EN, so the CM amplifier does not pull the line back up while the tail is off;
+       the tail line driver is 4/1 um for 2.5/1 um, the OTA's output device 8/1 um for 4/2 um and
+       its Miller capacitor 160 fF for 144 fF. Wake 0.594 to 0.994 us over tt, slow, fast and the
+       five crossing corners (0.994 us at fast_low, where the gain loop now regulates). Attempts
+       not kept, each run on a copy of the wake deck with the cells edited: the kick alone (1.094
+       us at slow_hot); the kick with VCMO lifted by 1.5 pF from EN instead of the preset (1.094
+       and 1.194 us at slow_hot and tt, 1.7 V, 85 C); a 2 pF preset with the old driver (0.894 and
+       0.994 us at tt, 1.7 V, 85 C and slow_low_rc); a 10/1 um driver, which lifted the OTA's
+       output off the rail but left the gain ringing by 1% from one conversion to the next at
+       slow. A clamp on the OTA's first stage near its operating point would save a further 0.1 to
+       0.2 us (ideal clamp in a copy of the deck), but a transistor clamp must sit some 0.3 V
+       higher to keep its leakage out of the OTA's offset.
    * - datasheet, README
      - The pin table gave the input common mode as vcm +/- 100 mV, and the README gave the
        comparators' common-mode range with no conditions.

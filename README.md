@@ -49,7 +49,7 @@ Each view of the stage is held in the files below.
 The table below gives every row of the specification and the project's own rows at each corner
 (tt is typical at 1.8 V and 27 C, slow is ss at 1.7 V and -40 C, fast is ff at 1.9 V and 85 C; the
 noise row runs each corner at 85 C). It was written by `doc/results.py` from the values of the
-`.ci/run` that ran from a fresh clone of commit bf48fe5, whose circuits, logic, benches and
+`.ci/run` that ran from a fresh clone of commit 58e4aea, whose circuits, logic, benches and
 configurations are those of this release. Each cell is the worst figure of its corner. "ext core"
 marks a figure of the whole stage with amp_core drawn and extracted and the other blocks on their
 schematics, "ext" the drawn core's own configuration, "sch" a bench that holds no amplifier,
@@ -63,29 +63,29 @@ amplifier's tail, cascode and CM-source gates on their hold capacitors.
 <!-- results-begin -->
 | Configuration | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
-| hebline | gain | 3.8 to 4 | V/V | 3.88 ext core | 3.963 ext core | 3.815 ext core | met |
-| hebline | settling | <= 40 | ns | 16.53 ext core | 29.57 ext core | 12.17 ext core | met |
-| hebline | noise | <= 200 | uVrms | 149.2 ext core | 142.7 ext core | 158.7 ext core | met |
+| hebline | gain | 3.8 to 4 | V/V | 3.883 ext core | 3.965 ext core | 3.818 ext core | met |
+| hebline | settling | <= 40 | ns | 16.53 ext core | 29.55 ext core | 12.17 ext core | met |
+| hebline | noise | <= 200 | uVrms | 149.3 ext core | 142.7 ext core | 158.7 ext core | met |
 | hebline | threshold | <= 31 | mV | 13.71 sch |  |  | met |
-| hebline | wake | <= 1 | us | 0.794 ext core | 0.594 ext core | 0.794 ext core | met |
-| hebline | power | <= 1.5 | mW | 1.287 ext core |  |  | met |
-| hebline | function_tt | <= 0.5 | LSB | 0.07506 ext core |  |  | met |
-| hebline | function | <= 0.5 | LSB | 0.07506 ext core | 0.06776 ext core | 0.1304 ext core | met |
-| hebline | gain_loop_pm | >= 50 | deg | 71.14 ext core | 56.86 ext core | 80.59 ext core | met |
-| hebline | cm_loop_pm | >= 50 | deg | 92.87 ext core | 92.62 ext core | 86.01 ext core | met |
-| hebline | startup | <= 2 | us | 0.7257 ext core | 0.6131 ext core | 0.8893 ext core | met |
-| hebline | power_down | <= 1 | uA |  |  | 5.175 ext core | stretch, missed |
-| hebline | sndr | >= 56 | dB | 58.5 model | 58.09 model |  | met |
-| hebline | sndr_stretch | >= 59 | dB | 58.5 model | 58.09 model |  | stretch, missed |
-| hebline | model_match | <= 0.25 | % FS | 0.03175 model | 0.02316 model | 0.04825 model | met |
+| hebline | wake | <= 1 | us | 0.594 ext core | 0.594 ext core | 0.694 ext core | met |
+| hebline | power | <= 1.5 | mW | 1.289 ext core |  |  | met |
+| hebline | function_tt | <= 0.5 | LSB | 0.07496 ext core |  |  | met |
+| hebline | function | <= 0.5 | LSB | 0.07496 ext core | 0.07811 ext core | 0.1319 ext core | met |
+| hebline | gain_loop_pm | >= 50 | deg | 71.69 ext core | 56.93 ext core | 81.29 ext core | met |
+| hebline | cm_loop_pm | >= 50 | deg | 96.36 ext core | 92.53 ext core | 91.71 ext core | met |
+| hebline | startup | <= 2 | us | 0.7651 ext core | 0.806 ext core | 0.922 ext core | met |
+| hebline | power_down | <= 1 | uA |  |  | 5.055 ext core | stretch, missed |
+| hebline | sndr | >= 56 | dB | 58.52 model | 58.09 model |  | met |
+| hebline | sndr_stretch | >= 59 | dB | 58.52 model | 58.09 model |  | stretch, missed |
+| hebline | model_match | <= 0.25 | % FS | 0.0319 model | 0.02727 model | 0.04826 model | met |
 | hebline | estimator_bench | <= 0 |  | 0 rtl |  |  | met |
 | hebline | estimator_reset | <= 0 |  | 0 rtl |  |  | met |
 | hebline | flow_violations | <= 0 |  | 0 routed |  |  | met |
 | hebline | slack_slow | >= 0 | ns | 0.9221 routed |  |  | met |
 | hebline | slack_fast | >= 0 | ns | 0.2932 routed |  |  | met |
-| hebline | midtrim_gain | -30 to 28 | % | -21.27 to 20.62 ext core |  |  | met |
-| hebline | cm_loop_pm_amplify | >= 50 | deg | 74.01 ext core | 93.97 ext core | 65.49 ext core | met |
-| hebline | gain_loop_pm_amplify | >= 50 | deg | 77.42 ext core | 65.37 ext core | 82.22 ext core | met |
+| hebline | midtrim_gain | -30 to 28 | % | -21.22 to 20.71 ext core |  |  | met |
+| hebline | cm_loop_pm_amplify | >= 50 | deg | 86.8 ext core | 93.74 ext core | 75.89 ext core | met |
+| hebline | gain_loop_pm_amplify | >= 50 | deg | 78.8 ext core | 65.46 ext core | 83.31 ext core | met |
 | hebline | threshold_cm | <= 3 | mV | 16.75 sch | 27.75 sch | 12.75 sch | pending |
 | hebline | threshold_vcm | <= 3 | mV | 1.25 sch | 1.25 sch | 1.75 sch | met |
 | hebline | peak_residue_fast | <= 500 | mV |  |  | 494.1 ext core | met |
@@ -93,26 +93,28 @@ amplifier's tail, cascode and CM-source gates on their hold capacitors.
 | hebline | tracking_hd3 | <= -65 | dBc | -86.61 sch | -65.17 sch | -95.41 sch | met |
 | hebline | dither_step | -0.5 to 0.5 | % | -0.2456 to 0.1689 sch |  |  | met |
 | hebline | register_arrival_slow | <= 50 | ns | 40.8 routed |  |  | met |
-| amp_core | settling_core | <= 40 | ns | 16.53 ext | 29.57 ext | 12.17 ext | met |
+| amp_core | settling_core | <= 40 | ns | 16.53 ext | 29.55 ext | 12.17 ext | met |
 <!-- results-end -->
 
 The following figures and budgets are not rows, or come from runs outside CI.
 
-- The gain lies within the row at every corner (3.880, 3.963 and 3.815 at tt, slow and fast), and
-  at fast it misses the 3.82 to 3.98 mid-trim budget by 0.1%. The replica is a full copy of the main
+- The gain lies within the row at every corner (3.883, 3.965 and 3.818 at tt, slow and fast), and
+  at fast it misses the 3.82 to 3.98 mid-trim budget by 0.05%. The replica is a full copy of the main
   amplifier, which took the power at tt from 1.03 to 1.29 mW.
-- The mid-trim gain over 50 mismatch samples at tt lies within -21.3% to +20.6% of 3.9 at three
+- The mid-trim gain over 50 mismatch samples at tt lies within -21.2% to +20.7% of 3.9 at three
   sigma (midtrim_gain row). Its terms at one sigma are 7.4% for the replica pair's offset, 0.98%
   for the gain OTA's, 0.40% for the target divider and 0.86% for the main-to-replica match
-  (`doc/gain_mismatch.rst`, from the `signoff sim` run of the bench at commit 03431b1, whose
-  circuits are those of this release).
+  (`doc/gain_mismatch.rst`, from the `signoff sim` run of the bench at commit 03431b1, before the
+  gain OTA's output stage was widened; the midtrim bench of the CI run below gives the OTA's term
+  as 2.23 mV, 0.98%, as before).
 - The trim search (`make trim`, the same 50 dies at tt, commit 03431b1) lands every die within
   3.9 +/- 1.5% (worst 1.497%) from the power-on code 7, with one move on 41 dies and two on 9.
   The largest step between adjacent TRIM codes is 2.44% nominal and 2.54% over those dies.
 - The output time constant at slow is near 4.1 ns over the first 10 ns of the step and longer
   after, while the main tail drain recovers, so the 4.2 ns aim is missed in the tail. The settling
-  time itself is 29.57 ns at slow on the extracted core, inside the 30 ns budget.
-- The wake is 0.794 us at tt and at fast, inside the row but over the 0.7 us budget.
+  time itself is 29.55 ns at slow on the extracted core, inside the 30 ns budget.
+- The wake is 0.594, 0.594 and 0.694 us at tt, slow and fast, within the 0.7 us budget, and at
+  most 0.994 us at the crossing corners (below).
 - On the threshold bench, where the ladder and the six comparators stand alone, each comparator
   driven from its own 50 ohm source with an ideal strobe and AMP 3.5 ns after it, every threshold
   stays within the 3 mV of the threshold_cm row from vcm - 30 mV to vcm + 17 mV at slow,
@@ -126,8 +128,8 @@ The following figures and budgets are not rows, or come from runs outside CI.
 - The model at each corner takes its transfer from the transistor conversions at 10 MS/s with
   the extracted core and the gain at TRIM codes 0, 7, 16 and 31. From the power-on code 7 its
   estimator settles TRIM at 16 at tt, 15 at slow and 17 at fast, near conversion 270,500. SNDR on
-  the last 16384 samples is 58.50 dB at tt, 58.09 dB at slow and 57.42 dB at fast, so the 59 dB
-  stretch is missed. At fast the measured gain at code 31 is 1.157 times that at code 16, against
+  the last 16384 samples is 58.52 dB at tt, 58.09 dB at slow and 57.67 dB at fast, so the 59 dB
+  stretch is missed. At fast the measured gain at code 31 is 1.196 times that at code 16, against
   the divider's 1.30 (pending `trim_range_fast`).
 - The estimator maps to 6,817 cells on a short list of sky130_fd_sc_hd cells, on a 382.2 um square
   die. The flow bench took 391 s of CPU and 252 s of wall time in the CI run of commit bf48fe5,
@@ -138,8 +140,8 @@ The following figures and budgets are not rows, or come from runs outside CI.
   low), and startup 0.671 to 1.602 us. `doc/crossings.rst` holds the table.
 - The range bench puts the peak residue at 494.1 mV at fast, from code 18 scaled to a gain of
   3.98, and at 492.8 mV at code 18 itself, the highest code that the trim window accepts.
-- CI (`time .ci/run` from a fresh clone of commit bf48fe5, the run of the tables above, with an
-  empty HOME) took 12 min 35 s on 8 cores and 66.6 CPU minutes (64.8 user, 1.8 sys), within the
+- CI (`time .ci/run` from a fresh clone of commit 58e4aea, the run of the tables above, with an
+  empty HOME) took 10 min 9 s on 8 cores and 53.2 CPU minutes (51.7 user, 1.5 sys), within the
   30 minutes and 160 CPU minutes it is held to.
 
 Figure 1 shows the residue of the 10 fitted staircase conversions and the error of the reconstructed
