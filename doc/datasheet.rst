@@ -181,16 +181,17 @@ stopped. The power-down current at the fast corner and 85 C is the stretch row p
 section 3, which is not met: the drawn core and the comparators leak several microamperes there.
 
 At EN high the bias loops start from any state of their nodes (startup row). The CM line's
-compensation capacitor hangs from a node that falls with EN, so the line drops from VDD to near
-its level at once, and VCMO, held at VDD in power-down, comes within 30 mV of its tap 0.2 to
-0.4 us later. The CM amplifier therefore does not pull the line back up while the replica's
-outputs still sit at VDD, and the line is in place when the tail comes on. The gain reaches 1%
-of its final value within the wake row's time at tt, slow and fast and at the five crossing
-corners of the crossing runs, at most 0.994 us (at fast_low, ff, 1.7 V, 85 C, R and C low, from
-``make crossings``). The wake bench starts from a long power-down with every loop node at its
-power-down level, so the figure holds for any sleep length. The estimator keeps its coefficients and TRIM through the sleep, because EN never resets
-them. EN low restarts a 32-conversion hold-off, released in step with CLK, so adaptation waits
-until the replica loops have settled after wake. No calibration burst is needed.
+compensation capacitor hangs from a node that falls with EN, so the line drops from VDD to near its
+level at once, and VCMO, held at VDD in power-down, comes within 30 mV of its tap 0.2 to 0.4 us
+later. The CM amplifier therefore does not pull the line back up while the replica's outputs still
+sit at VDD, and the line is in place when the tail comes on. The gain reaches 1% of its final value
+within the wake row's time at tt, slow and fast and at the five crossing corners of the crossing
+runs, at most 0.994 us (at fast_low, ff, 1.7 V, 85 C, R and C low, from ``make crossings``). The
+wake bench starts from a long power-down with every loop node at its power-down level, so the
+figure holds for any sleep length. The estimator keeps its coefficients and TRIM through the sleep,
+because EN never resets them. EN low restarts a 32-conversion hold-off, released in step with CLK,
+so adaptation waits until the replica loops have settled after wake. No calibration burst is
+needed.
 
 7. Calibration
 ==============

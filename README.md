@@ -99,8 +99,8 @@ amplifier's tail, cascode and CM-source gates on their hold capacitors.
 The following figures and budgets are not rows, or come from runs outside CI.
 
 - The gain lies within the row at every corner (3.883, 3.965 and 3.818 at tt, slow and fast), and
-  at fast it misses the 3.82 to 3.98 mid-trim budget by 0.05%. The replica is a full copy of the main
-  amplifier, which took the power at tt from 1.03 to 1.29 mW.
+  at fast it misses the 3.82 to 3.98 mid-trim budget by 0.05%. The replica is a full copy of the
+  main amplifier, which took the power at tt from 1.03 to 1.29 mW.
 - The mid-trim gain over 50 mismatch samples at tt lies within -21.2% to +20.7% of 3.9 at three
   sigma (midtrim_gain row). Its terms at one sigma are 7.4% for the replica pair's offset, 0.98%
   for the gain OTA's, 0.40% for the target divider and 0.86% for the main-to-replica match
